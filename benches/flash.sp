@@ -1,0 +1,267 @@
+* flash thresholds, decisions and supply current
+
+* supplies and reference with the bench's source resistance
+VDD vdda 0 {vdd}
+VRPS vrp_src 0 {vdd/2+0.6}
+VRNS vrn_src 0 {vdd/2-0.6}
+RRP vrp_src vrp 10
+RRN vrn_src vrn 10
+
+* strobe at 2 MHz, high for 146 ns inside P1
+VSTF stf_src 0 pulse(0 {vdd} 20n 2n 2n 146n 500n)
+RSTF stf_src stf 100
+
+* input levels, one a cycle, changed during reset
+* Four cycles sit below VRN, a quarter LSB either side of VCM and above VRP. Then five taps
+* (both ends, the middle and both sides of the PMOS to NMOS split) are read at -0.75, +0.75,
+* -0.25 and +0.25 mV from their ideal level, so that each unit starts from both held states.
+.param lsb={1.2/32}
+VVO vo_src 0 pwl(0 {vdd/2-0.65}
++ 300n {vdd/2-0.65} 305n {vdd/2-0.25*lsb}
++ 800n {vdd/2-0.25*lsb} 805n {vdd/2+0.25*lsb}
++ 1300n {vdd/2+0.25*lsb} 1305n {vdd/2+0.65}
++ 1800n {vdd/2+0.65} 1805n {vdd/2-0.6+1*lsb-0.75m}
++ 2300n {vdd/2-0.6+1*lsb-0.75m} 2305n {vdd/2-0.6+1*lsb+0.75m}
++ 2800n {vdd/2-0.6+1*lsb+0.75m} 2805n {vdd/2-0.6+1*lsb-0.25m}
++ 3300n {vdd/2-0.6+1*lsb-0.25m} 3305n {vdd/2-0.6+1*lsb+0.25m}
++ 3800n {vdd/2-0.6+1*lsb+0.25m} 3805n {vdd/2-0.6+16*lsb-0.75m}
++ 4300n {vdd/2-0.6+16*lsb-0.75m} 4305n {vdd/2-0.6+16*lsb+0.75m}
++ 4800n {vdd/2-0.6+16*lsb+0.75m} 4805n {vdd/2-0.6+16*lsb-0.25m}
++ 5300n {vdd/2-0.6+16*lsb-0.25m} 5305n {vdd/2-0.6+16*lsb+0.25m}
++ 5800n {vdd/2-0.6+16*lsb+0.25m} 5805n {vdd/2-0.6+20*lsb-0.75m}
++ 6300n {vdd/2-0.6+20*lsb-0.75m} 6305n {vdd/2-0.6+20*lsb+0.75m}
++ 6800n {vdd/2-0.6+20*lsb+0.75m} 6805n {vdd/2-0.6+20*lsb-0.25m}
++ 7300n {vdd/2-0.6+20*lsb-0.25m} 7305n {vdd/2-0.6+20*lsb+0.25m}
++ 7800n {vdd/2-0.6+20*lsb+0.25m} 7805n {vdd/2-0.6+21*lsb-0.75m}
++ 8300n {vdd/2-0.6+21*lsb-0.75m} 8305n {vdd/2-0.6+21*lsb+0.75m}
++ 8800n {vdd/2-0.6+21*lsb+0.75m} 8805n {vdd/2-0.6+21*lsb-0.25m}
++ 9300n {vdd/2-0.6+21*lsb-0.25m} 9305n {vdd/2-0.6+21*lsb+0.25m}
++ 9800n {vdd/2-0.6+21*lsb+0.25m} 9805n {vdd/2-0.6+31*lsb-0.75m}
++ 10300n {vdd/2-0.6+31*lsb-0.75m} 10305n {vdd/2-0.6+31*lsb+0.75m}
++ 10800n {vdd/2-0.6+31*lsb+0.75m} 10805n {vdd/2-0.6+31*lsb-0.25m}
++ 11300n {vdd/2-0.6+31*lsb-0.25m} 11305n {vdd/2-0.6+31*lsb+0.25m})
+
+* OTA output as seen by the flash while it holds VO
+ROTA vo_src vo 500
+XCVO vo 0 cparasitic c=1p
+
+* flash under test
+XF vo vrp vrn stf
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++ vdda 0 flash
+.include $ROOT/cells/flash.spice
+
+* level shifter inputs and wiring on the outputs
+XCT0 t0 0 cparasitic c=10f
+XCT1 t1 0 cparasitic c=10f
+XCT2 t2 0 cparasitic c=10f
+XCT3 t3 0 cparasitic c=10f
+XCT4 t4 0 cparasitic c=10f
+XCT5 t5 0 cparasitic c=10f
+XCT6 t6 0 cparasitic c=10f
+XCT7 t7 0 cparasitic c=10f
+XCT8 t8 0 cparasitic c=10f
+XCT9 t9 0 cparasitic c=10f
+XCT10 t10 0 cparasitic c=10f
+XCT11 t11 0 cparasitic c=10f
+XCT12 t12 0 cparasitic c=10f
+XCT13 t13 0 cparasitic c=10f
+XCT14 t14 0 cparasitic c=10f
+XCT15 t15 0 cparasitic c=10f
+XCT16 t16 0 cparasitic c=10f
+XCT17 t17 0 cparasitic c=10f
+XCT18 t18 0 cparasitic c=10f
+XCT19 t19 0 cparasitic c=10f
+XCT20 t20 0 cparasitic c=10f
+XCT21 t21 0 cparasitic c=10f
+XCT22 t22 0 cparasitic c=10f
+XCT23 t23 0 cparasitic c=10f
+XCT24 t24 0 cparasitic c=10f
+XCT25 t25 0 cparasitic c=10f
+XCT26 t26 0 cparasitic c=10f
+XCT27 t27 0 cparasitic c=10f
+XCT28 t28 0 cparasitic c=10f
+XCT29 t29 0 cparasitic c=10f
+XCT30 t30 0 cparasitic c=10f
+
+.tran 20n 12000n
+.save v(vo) v(vrp) v(vrn) v(stf) i(VDD) i(VRPS)
+.save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+.save v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
+.save v(xf.tap1) v(xf.tap2) v(xf.tap3) v(xf.tap4) v(xf.tap5) v(xf.tap6) v(xf.tap7) v(xf.tap8)
+.save v(xf.tap9) v(xf.tap10) v(xf.tap11) v(xf.tap12) v(xf.tap13) v(xf.tap14) v(xf.tap15) v(xf.tap16)
+.save v(xf.tap17) v(xf.tap18) v(xf.tap19) v(xf.tap20) v(xf.tap21) v(xf.tap22) v(xf.tap23) v(xf.tap24)
+.save v(xf.tap25) v(xf.tap26) v(xf.tap27) v(xf.tap28) v(xf.tap29) v(xf.tap30) v(xf.tap31)
+.csparam supply={vdd}
+.csparam cycles=24
+
+.control
+run
+let half = supply/2
+let period = 500n
+
+* read every output 20 ns after each strobe's midpoint, at the strobe's end and at the end of reset
+let decision = vector(cycles*31)
+let ones = vector(cycles)
+let bad_levels = 0
+let late_or_lost = 0
+let bubbles = 0
+let n = 0
+while n < cycles
+  let t_early = n*period + 41n
+  let t_end = n*period + 160n
+  let t_hold = n*period + 490n
+  let count = 0
+  let above = 1
+  let k = 0
+  while k < 31
+    meas tran early find v(t$&k) at=$&t_early > /dev/null
+    meas tran late find v(t$&k) at=$&t_end > /dev/null
+    meas tran held find v(t$&k) at=$&t_hold > /dev/null
+    let bit = early gt half
+    let late_bit = late gt half
+    let held_bit = held gt half
+    if (early > 0.1*supply & early < 0.9*supply) | (held > 0.1*supply & held < 0.9*supply)
+      let bad_levels = bad_levels + 1
+    end
+    if late_bit ne bit | held_bit ne bit
+      let late_or_lost = late_or_lost + 1
+    end
+    if bit > above
+      let bubbles = bubbles + 1
+    end
+    let above = bit
+    let decision[n*31 + k] = bit
+    let count = count + bit
+    let k = k + 1
+  end
+  let ones[n] = count
+  let n = n + 1
+end
+let ones_below_vrn = ones[0]
+let ones_below_mid = ones[1]
+let ones_at_mid = ones[2]
+let ones_above_vrp = ones[3]
+
+* compare the ladder taps with their ideal levels between the reference pins
+let t_quiet = 2*period + 18n
+meas tran pin_p find v(vrp) at=$&t_quiet > /dev/null
+meas tran pin_n find v(vrn) at=$&t_quiet > /dev/null
+let ladder_err = 0
+let k = 1
+while k < 32
+  meas tran tap find v(xf.tap$&k) at=$&t_quiet > /dev/null
+  let ladder_err = max(ladder_err, abs(tap - pin_n - k*(pin_p - pin_n)/32))
+  let k = k + 1
+end
+let ladder_err_mv = 1e3*ladder_err
+
+* bracket each tested unit's threshold between the offsets that read 0 and 1
+* An offset is taken from VO and the reference pins just before the strobe, so the
+* reference's own source drop does not count as threshold error.
+let tested = vector(5)
+let tested[0] = 1
+let tested[1] = 16
+let tested[2] = 20
+let tested[3] = 21
+let tested[4] = 31
+let thr_err = 0
+let wrong_codes = 0
+let tdec_max = 0
+let timed = 0
+let i = 0
+while i < 5
+  let tap = tested[i]
+  let below = -1
+  let above = 1
+  let j = 0
+  while j < 4
+    let n = 4 + 4*i + j
+    let t_before = n*period + 18n
+    meas tran vo_now find v(vo) at=$&t_before > /dev/null
+    meas tran p_now find v(vrp) at=$&t_before > /dev/null
+    meas tran n_now find v(vrn) at=$&t_before > /dev/null
+    let offset = vo_now - n_now - tap*(p_now - n_now)/32
+    let bit = decision[n*31 + tap - 1]
+    if bit = 1
+      let above = min(above, offset)
+    else
+      let below = max(below, offset)
+    end
+    if ones[n] ne tap - 1 + bit
+      let wrong_codes = wrong_codes + 1
+    end
+
+    * time the tested unit wherever it changed its decision
+    if bit ne decision[(n - 1)*31 + tap - 1]
+      let t_start = n*period + 15n
+      let strobe = n + 1
+      let unit = tap - 1
+      let tcross = -1
+      meas tran tcross trig v(stf) val=$&half rise=$&strobe targ v(t$&unit) val=$&half cross=1 td=$&t_start > /dev/null
+      if tcross > 0
+        let tdec_max = max(tdec_max, tcross)
+        let timed = timed + 1
+      end
+    end
+    let j = j + 1
+  end
+
+  * take the bracket's midpoint, or its outer edge when no offset read the other way or the reads disagree
+  if below > -1 & above < 1 & below < above
+    let err = abs(below + above)/2
+  else
+    if below > -1 & above < 1
+      let err = max(abs(below), abs(above))
+    else
+      let err = 1e-3
+      if below = -1
+        let err = max(err, abs(above) + 0.5m)
+      end
+      if above = 1
+        let err = max(err, abs(below) + 0.5m)
+      end
+    end
+  end
+  let thr_err = max(thr_err, err)
+  let i = i + 1
+end
+let thr_err_mv = 1e3*thr_err
+let tdec_flash_ns = 1e9*tdec_max
+
+* average the supplies over the whole cycles after the first
+let t_last = cycles*period
+meas tran q_vdda integ i(VDD) from=$&period to=$&t_last > /dev/null
+meas tran q_ref integ i(VRPS) from=$&period to=$&t_last > /dev/null
+let idda_ua = -1e6*q_vdda/(t_last - period)
+let iladder_ua = -1e6*q_ref/(t_last - period)
+
+* fail loudly on any wrong or missing reading
+if bad_levels > 0 | late_or_lost > 0 | bubbles > 0 | wrong_codes > 0
+  echo "ERROR: flash outputs wrong, late, not held or not at VDDA levels"
+  let ones_at_mid = -1
+end
+if ones_below_vrn ne 0 | ones_below_mid ne 15 | ones_at_mid ne 16 | ones_above_vrp ne 31
+  echo "ERROR: flash code wrong at a fixed level"
+end
+if timed = 0
+  echo "ERROR: no tested unit changed its decision, so none was timed"
+  let tdec_flash_ns = 1e6
+end
+
+echo "ones_below_vrn = $&ones_below_vrn"
+echo "ones_below_mid = $&ones_below_mid"
+echo "ones_at_mid = $&ones_at_mid"
+echo "ones_above_vrp = $&ones_above_vrp"
+echo "bad_levels = $&bad_levels"
+echo "late_or_lost = $&late_or_lost"
+echo "bubbles = $&bubbles"
+echo "wrong_codes = $&wrong_codes"
+echo "thr_err_mv = $&thr_err_mv"
+echo "ladder_err_mv = $&ladder_err_mv"
+echo "tdec_flash_ns = $&tdec_flash_ns"
+echo "iladder_ua = $&iladder_ua"
+echo "idda_ua = $&idda_ua"
+.endc
+.end

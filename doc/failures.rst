@@ -1,0 +1,133 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed, with its cause and the fix. Figures are from the schematic.
+
+OTA
+---
+
+Cascode bias from a long PMOS diode
+   The PMOS cascodes sat in triode at tt, ss_hot and ff_hot, because a long-L diode drifted away from the cascodes
+   over the corners. A replica cascode diode on top of an rppd drop now sets each cascode gate.
+
+Class-AB copy on the mirror side
+   A copy of the floating class-AB pair on the mirror side, biased from the same references, collapsed at ff_hot (mirror
+   node 0.86 V), because the mirror's VGS differs from the output NMOS's. It was removed and the PMOS cascode now feeds
+   the mirror diode directly.
+
+36 degrees in P1
+   The first cut kept 36 degrees with the strobed flash on VO, from the mirror pole (L = 4 um) and the Miller
+   right-half-plane zero. The mirror went to L = 2 um, each Miller capacitor got 4 kOhm in series and the output stage
+   runs at 300 uA.
+
+Cascode compensation
+   Ahuja compensation reached 61 degrees but only 5 dB of gain margin in P1, from the fold-node pole near 100 MHz.
+   Miller compensation with the series resistor was restored.
+
+Feedforward across the mirror
+   A capacitor across the mirror lowered the margin, since its current has the wrong sign. It was removed.
+
+Trim replicas starving the fold
+   The replicas' 20 uA took the folded branch from 20 uA to 7 uA. The folding sources were raised to 70 uA.
+
+Trim step short
+   The first trim step was 0.455 mV, a range of 14.1 mV. The replicas' W/L and tail current were scaled by 1.077.
+
+Inductor resonance in the stability bench
+   The 1 MH DC path resonated with C2 near 160 Hz and turned the phase read at crossover by 360 degrees. The phase is
+   now read wrapped at the crossing.
+
+Switches and phase generator
+----------------------------
+
+Switch resistance at ss_cold and ss_hot
+   The first switch (n 1.5 um, p 3 um) had 3.8 kOhm at ss_cold. With n 2.5 um and p 4.5 um it met ss_cold (2.6 kOhm)
+   but gave 3.14 kOhm at ss_hot, so the PMOS went to 5 um.
+
+Comparison operators in a control block
+   ``<`` and ``>`` in a ``.control`` block were read as output redirection. The decks use ``lt`` and ``gt``.
+
+Maximum time step
+   ``tran 0.1n`` forced a 0.1 ns maximum step and took 2.5 minutes of CPU on the phase generator. ``tran 0.5n`` gives
+   the same edges in about a minute.
+
+STF ending late
+   STF gated through a clock inverter and a NAND fell only about 1 ns before P1. CLK now enters the NOR directly, which
+   gives at least 2.0 ns.
+
+P1E lead
+   With 10 kOhm and 96 fF the lead of P1E over P1 was 1.2 ns at tt. 20 kOhm and 150 fF give 2.1 to 3.7 ns.
+
+Gap spread over corners
+   Gates alone spread the gaps about 2.8 times across the corners, which leaves almost nothing of the 5 to 16.7 ns
+   window. An rppd and MIM delay in each non-overlap path brought the spread to 1.6 times (6.1 to 9.9 ns).
+
+Three slots high at once
+   With all three slot flip-flops high, the phase gating forms a three-stage ring and the DC operating point fails. A
+   start from 0 V never reaches that state, and from it the ring recovers within two cycles.
+
+Comparators, flash and level shifter
+------------------------------------
+
+Memory in the decision
+   With the SR latch wired straight to the latch nodes, the load depended on the held state, and a unit would not
+   flip at ±5 mV (NMOS) or kept its side at ±20 mV (PMOS). Inverters now buffer both latch nodes.
+
+Offset of the first StrongARM sizing
+   The first units showed 3.9 to 4.2 mV of offset sigma, because the reset devices were still on while the tail
+   conducted during the strobe edge, and a strong tail gave little gain before the latch fired. An internal sharp
+   strobe, a weak tail and longer latch devices brought the NMOS unit to 4.7 mV and the PMOS unit to 3.5 mV in 24
+   seeds each. That still misses the 3 mV budget.
+
+Ladder kicked by 300 mV
+   All 31 units strobe together and pulled the middle taps down by 300 mV. 200 fF of MIM capacitance on each tap
+   removed the bubbles.
+
+Kickback onto VO
+   In the flash bench, with VO modelled as 500 Ohm and 1 pF, the strobe kicked VO by about 70 mV for a few ns and
+   moved thresholds by 1 to 2 LSB. Not mended yet: the whole-macro runs are the check of how far the OTA holds VO.
+
+Level shifter crossbar
+   The first shifter had a cross-coupled pair (eight devices). It was replaced by a thick-oxide inverter on VDDD
+   followed by a thin-oxide inverter (four devices), because the 32 shifters were a tenth of the devices in every
+   whole-macro run. Its threshold lies below VDDA/2, so the bench reads a small negative rise delay; the bench now
+   fails only when an edge is missing. It overshoots to 1.37 V across a thin-oxide device at ff_hot, over the
+   1.32 V limit, as the cross-coupled one did (1.34 V). Not mended yet.
+
+Integrator and benches
+----------------------
+
+Integrator operating point
+   The summing node has no DC path, and the operating point of the integrator with its comparators and latches
+   failed with every node at NaN. ``rshunt=1e12`` in the simulator options gives every node 1 TOhm to ground. On
+   VX that leaks under 1 uV a cycle.
+
+C3 too large
+   With C3's units drawn 1.25 % small for an estimated 25 fF of plate parasitic, the wrap steps came out 4.9 and
+   5.7 mV above VR at tt, about 0.45 %. The plate carries about 32 fF with the switch junctions. Units 1.6 % small
+   give steps within 1.3 mV of VR at tt and 4.1 mV at ff_hot (settle bench).
+
+Noise bench operating point
+   A 1 TOhm resistor as the DC path of the noise bench let hot leakage saturate the OTA, and the estimate changed
+   sevenfold between corners. An inductor of 1e12 H, which makes no noise, now sets the operating point.
+
+Noise estimate from VO
+   The first estimate took the whole output noise at VO as charge left on C2, 85 to 112 uV. Noise that the loop
+   tracks moves VX and VO together and leaves the charge alone, so the bench now reads 2 VX - VCM - VO, the charge
+   over C2 in input volts.
+
+Logic outputs read as zero
+   ngspice's ``linearize`` turned the bridge outputs y0 to y5 into zeros. The decks write the raw time points.
+
+Logic port wider than 32 bits
+   A 33-bit input vector reached Icarus in the wrong bit order. The co-simulated wrapper keeps rst_n apart and packs
+   the clock with the 31 thermometer bits into 32.
+
+Whole-macro run time
+   Any XSPICE device makes ngspice cut trtol from 7 to 1, and with trtol above 1 every whole-macro run stopped with
+   'timestep too small' at a clock edge (tried with trtol 2, 3 and 7, trap, gear of order 1, gmin, slower clock
+   edges and a larger clock node). At trtol 1 and reltol 1e-3 the macro took about 1,200 time points and 41 s of
+   CPU a cycle (1,443 transistors), so a 128-cycle ramp or sine run needs about 90 CPU-minutes, over its 60-minute
+   limit. At reltol 1e-3 some runs also stopped with 'timestep too small' at a clock edge (startup at ss_cold at
+   1.8 us, a sine run at 5.5 us), so the macro decks keep the configuration's reltol of 1e-4, which is slower
+   still. Not mended yet.

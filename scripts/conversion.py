@@ -1,0 +1,63 @@
+"""Conversion error of y against the sampled input"""
+
+import argparse
+import os
+
+import numpy as np
+
+from waves import WaveError, column, crossings, figure, main, read_table, sample
+
+BITS = 6
+
+
+def output_codes(table, times):
+    """y at the given times, read as 6-bit two's complement from the bridge outputs."""
+    time = column(table, "time")
+    code = np.zeros(len(times), dtype=int)
+    for bit in range(BITS):
+        level = sample(time, column(table, f"y{bit}"), times) > 0.5
+        code += level.astype(int) << bit
+    return np.where(code >= 1 << (BITS - 1), code - (1 << BITS), code)
+
+
+def conversion_error(table, start):
+    """(error in LSB for each output, the output times) for outputs clocked after start.
+
+    The logic's output after a CLKD edge is the difference of the flash readings of this cycle and the last,
+    which hold the input that C1 sampled one cycle before the last P1E fall ahead of that edge.
+    """
+    time = column(table, "time")
+    clkd, p1e = column(table, "clkd"), column(table, "p1e")
+    edges = crossings(time, clkd, 0.5 * clkd.max(), rising=True)
+    samples = crossings(time, p1e, 0.5 * p1e.max(), rising=False)
+    edges = edges[(edges > start) & (edges < time[-1])]
+    if len(edges) < 2:
+        raise WaveError("fewer than two CLKD edges after the start")
+    held = 0.5 * (edges[:-1] + edges[1:])
+    edges = edges[:-1]
+    slot = np.searchsorted(samples, edges) - 2
+    if np.any(slot < 0):
+        raise WaveError("a CLKD edge has no P1E fall two cycles before it")
+    lsb = np.mean(column(table, "vrp") - column(table, "vrn")) / 32.0
+    x = (sample(time, column(table, "vin"), samples[slot]) - sample(time, column(table, "vcm"), samples[slot])) / lsb
+    y = output_codes(table, held)
+    return y - x, held
+
+
+def run(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", help="wrdata table (default: waves.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--start", type=float, required=True, help="first CLKD edge to judge, in seconds")
+    args = parser.parse_args(arguments)
+    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
+    error, times = conversion_error(read_table(path), args.start)
+    worst = int(np.argmax(np.abs(error)))
+    print(f"judged {len(error)} outputs from {times[0] * 1e6:.3f} us to {times[-1] * 1e6:.3f} us")
+    figure("err_lsb", float(abs(error[worst])))
+    figure("err_at_us", float(times[worst] * 1e6))
+    figure("err_rms_lsb", float(np.sqrt(np.mean(error ** 2))))
+    figure("outputs", float(len(error)))
+
+
+if __name__ == "__main__":
+    main(run)

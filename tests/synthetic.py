@@ -1,0 +1,49 @@
+"""Synthetic waveform tables with known answers"""
+
+import numpy as np
+
+PERIOD = 500e-9
+LSB = 1.2 / 32
+
+
+def square(time, rise, fall, period=PERIOD, high=3.3, edge=1e-9):
+    """A clock that is high from rise to fall of every period, with linear edges."""
+    phase = np.mod(time, period)
+    up = np.clip((phase - rise) / edge, 0, 1)
+    down = np.clip((phase - fall) / edge, 0, 1)
+    return high * (up - down)
+
+
+def converter_table(path, inputs, errors=None, lag=1, vcm=1.65):
+    """A run of the macro whose output after each CLKD edge is the input sampled lag cycles before, plus errors.
+
+    Input n steps onto VIN late in cycle n - 1, so that C1 samples it at the P1E fall of cycle n.
+    """
+    cycles = len(inputs)
+    errors = np.zeros(cycles) if errors is None else np.asarray(errors, dtype=float)
+    time = np.arange(0, cycles * PERIOD, 1e-9)
+    p1e = square(time, 5e-9, 150e-9)
+    clkd = square(time, 167e-9, 333e-9, high=1.2)
+    index = np.clip(np.floor((time - 400e-9) / PERIOD).astype(int) + 1, 0, cycles - 1)
+    vin = vcm + np.asarray(inputs)[index]
+    output = np.zeros(cycles, dtype=int)
+    for n in range(cycles):
+        if n - lag >= 0:
+            output[n] = int(np.round(inputs[n - lag] / LSB + errors[n]))
+    cycle = np.floor((time - 167.5e-9) / PERIOD).astype(int)
+    codes = np.where(cycle >= 0, output[np.clip(cycle, 0, cycles - 1)], 0)
+    columns = {"time": time, "vin": vin, "vcm": np.full_like(time, vcm), "vrp": np.full_like(time, vcm + 0.6),
+               "vrn": np.full_like(time, vcm - 0.6), "p1e": p1e, "clkd": clkd}
+    for bit in range(6):
+        columns[f"y{bit}"] = ((codes & 63) >> bit & 1).astype(float)
+    columns["idda"] = 0.8e-3 + 0.4e-3 * np.sin(2 * np.pi * time / PERIOD)
+    write_table(path, columns)
+    return columns
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")

@@ -1,0 +1,87 @@
+"""Conversion error and supply current"""
+
+import numpy as np
+import pytest
+
+import conversion
+import supply
+from synthetic import LSB, PERIOD, converter_table
+from waves import WaveError, read_table
+
+
+def ramp(cycles):
+    return np.linspace(-0.55, 0.55, cycles)
+
+
+def test_exact_outputs_stay_within_half_lsb(tmp_path):
+    converter_table(tmp_path / "w.txt", ramp(64))
+    error, _ = conversion.conversion_error(read_table(tmp_path / "w.txt"), 2 * PERIOD)
+    assert np.max(np.abs(error)) <= 0.5 + 1e-6
+    assert len(error) > 55
+
+
+def test_planted_error_is_found_at_its_cycle(tmp_path):
+    errors = np.zeros(64)
+    errors[40] = 1.4
+    converter_table(tmp_path / "w.txt", np.full(64, 0.3 * LSB), errors)
+    error, times = conversion.conversion_error(read_table(tmp_path / "w.txt"), 2 * PERIOD)
+    worst = np.argmax(np.abs(error))
+    assert abs(error[worst] - (2 - 0.3)) < 1e-6
+    assert abs(times[worst] - (40 * PERIOD + 417.5e-9)) < 5e-9
+
+
+def test_wrong_lag_is_seen(tmp_path):
+    converter_table(tmp_path / "w.txt", ramp(64) * np.sign(np.sin(np.arange(64))), lag=2)
+    error, _ = conversion.conversion_error(read_table(tmp_path / "w.txt"), 3 * PERIOD)
+    assert np.max(np.abs(error)) > 3
+
+
+def test_negative_codes_and_sign(tmp_path):
+    converter_table(tmp_path / "w.txt", np.full(32, -0.45))
+    table = read_table(tmp_path / "w.txt")
+    error, times = conversion.conversion_error(table, 2 * PERIOD)
+    assert np.all(conversion.output_codes(table, times) == -12)
+    assert np.max(np.abs(error)) < 1e-6
+
+
+def test_script_prints_figures(tmp_path, capsys):
+    converter_table(tmp_path / "w.txt", ramp(40))
+    conversion.run([str(tmp_path / "w.txt"), "--start", str(2 * PERIOD)])
+    printed = capsys.readouterr().out
+    assert "err_lsb = " in printed and "outputs = " in printed
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(WaveError):
+        conversion.run([str(tmp_path / "none.txt"), "--start", "0"])
+
+
+def test_garbled_table_fails(tmp_path):
+    converter_table(tmp_path / "w.txt", ramp(16))
+    lines = (tmp_path / "w.txt").read_text().split("\n")
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "w.txt").write_text("\n".join(lines))
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "w.txt")
+
+
+def test_cut_row_fails(tmp_path):
+    converter_table(tmp_path / "w.txt", ramp(16))
+    lines = (tmp_path / "w.txt").read_text().split("\n")
+    lines[50] = " ".join(lines[50].split()[:-1])
+    (tmp_path / "w.txt").write_text("\n".join(lines))
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "w.txt")
+
+
+def test_supply_current_over_whole_cycles(tmp_path):
+    converter_table(tmp_path / "w.txt", ramp(20))
+    current, cycles = supply.mean_current(read_table(tmp_path / "w.txt"), "idda", "clkd", 0)
+    assert abs(current - 0.8e-3) < 1e-3 * 0.002
+    assert cycles >= 18
+
+
+def test_supply_current_needs_edges(tmp_path):
+    converter_table(tmp_path / "w.txt", ramp(4))
+    with pytest.raises(WaveError):
+        supply.mean_current(read_table(tmp_path / "w.txt"), "idda", "clkd", 1.0)
