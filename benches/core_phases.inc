@@ -4,10 +4,11 @@
 .param tp3=146n period=500n
 
 * phases with 2 ns edges through 100 Ohm
-VP1 p1s 0 pulse(0 {vdd} 0 2n 2n 148n {period})
-VP1B p1bs 0 pulse({vdd} 0 0 2n 2n 148n {period})
-VP1E p1es 0 pulse(0 {vdd} 0 2n 2n 145n {period})
-VP1EB p1ebs 0 pulse({vdd} 0 0 2n 2n 145n {period})
+* Start inside P1, so that the operating point finds every capacitor plate on a source.
+VP1 p1s 0 pulse({vdd} 0 148n 2n 2n {period-152n} {period})
+VP1B p1bs 0 pulse(0 {vdd} 148n 2n 2n {period-152n} {period})
+VP1E p1es 0 pulse({vdd} 0 145n 2n 2n {period-149n} {period})
+VP1EB p1ebs 0 pulse(0 {vdd} 145n 2n 2n {period-149n} {period})
 VP2 p2s 0 pulse(0 {vdd} 168n 2n 2n 146n {period})
 VP2B p2bs 0 pulse({vdd} 0 168n 2n 2n 146n {period})
 VP3 p3s 0 pulse(0 {vdd} 335n 2n 2n {tp3} {period})

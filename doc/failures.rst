@@ -102,6 +102,11 @@ Integrator operating point
    failed with every node at NaN. ``rshunt=1e12`` in the simulator options gives every node 1 TOhm to ground. On
    VX that leaks under 1 uV a cycle.
 
+Offset bench operating point at ff_hot
+   With every phase low at the start, all of C1's and C3's plates floated, and the operating point failed with NaN
+   for one mismatch sample at ff. The block benches now start inside P1, where every plate but VX's sits on a
+   source. A shunt of 1e11 on every node also converged, but moved the drift per cycle by 0.1 mV.
+
 C3 too large
    With C3's units drawn 1.25 % small for an estimated 25 fF of plate parasitic, the wrap steps came out 4.9 and
    5.7 mV above VR at tt, about 0.45 %. The plate carries about 32 fF with the switch junctions. Units 1.6 % small
@@ -118,6 +123,11 @@ Noise estimate from VO
 
 Logic outputs read as zero
    ngspice's ``linearize`` turned the bridge outputs y0 to y5 into zeros. The decks write the raw time points.
+
+Logic clocked twice
+   In the whole-macro runs the outputs y showed their value for about 30 ps after each CLKD edge and then fell to
+   zero, as a second clock edge on an unchanged code makes them. Small decks with the same logic held y between
+   edges. The co-simulated wrapper now passes one rising clock edge per 100 ns, and y then holds (4.5 us run at tt).
 
 Logic port wider than 32 bits
    A 33-bit input vector reached Icarus in the wrong bit order. The co-simulated wrapper keeps rst_n apart and packs

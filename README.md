@@ -19,7 +19,31 @@ the input with first-order shaped quantization noise. The target is 65 dB SNDR i
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and names the run that printed it. A run
+`signoff sim signoff/trident.toml BENCH` prints the same figures; the sign-off run holds them to the specification.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| OTA gain, lowest over VO = VCM and VCM ± 1.16 V | ≥ 80 dB | 100.2 dB at ss_hot (114.1 at tt) | `ota_ac`, four corners | met |
+| OTA phase margin, lowest of P1 with the strobed flash, P2 and P3 | ≥ 60 deg | 62.4 deg at ff_hot (68.8 at tt) | `ota_ac`, four corners | met |
+| Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.15 mV at ff_hot (0.016 at tt) | `settle`, four corners | met on the schematic; the row asks for the extracted core |
+| Wrap steps against VR, up and down | within 0.25 % (3 mV) | +2.1 and +4.1 mV at ff_hot, +0.1 and +1.3 mV at tt | `settle` | met at tt, ss_cold and ss_hot; 0.34 % at ff_hot |
+| Sign-independent part of a wrap | ≤ 0.3 mV | -0.55 mV at ss_hot, -0.05 mV at tt | `settle` (`wrap_even_mv`) | missed at ss_hot |
+| In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 43.1 at tt, 38.9 at ss_cold, 63.8 at ss_hot, 72.9 at ff_hot | `noise`, four corners | missed at the hot corners |
+| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 mV worst | `offset`, two samples at every corner and point | met in the samples run |
+| Offset before trim | reported | 4.49 mV worst | `offset`, as above | reported |
+| Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot (reltol 1e-3) | `startup` | open: ss_cold has not finished within its limit |
+| Ramp error, every corner | ≤ 1.5 LSB | none: the run stops at its 60-minute limit | `ramp` | open |
+| Sine error, tt | ≤ 1.5 LSB | none: the run stops at its 60-minute limit | `convert` | open |
+| Analog supply current, tt | ≤ 1.1 mA | 0.57 mA over the first 25 cycles | the `convert_short` deck run by hand at reltol 1e-3 | measured on 25 cycles only |
+
+The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
+lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
+
+Block figures from the design benches (no row): switch on-resistance 0.70 to 2.85 kOhm over 0.9 to 2.1 V at every
+corner (`tgate`); phase gaps 6.1 ns at ff and -40 C to 9.9 ns at ss_hot, shortest phase 153.3 ns at ss_hot, start-up
+in one cycle (`phasegen`); wrap decision at 1 mV 3.9 ns at tt and 6.2 ns at ss_hot, inside each corner's gap with
+1.97 ns to spare at ff_hot (`startup`); level shifter fall delay 1.3 ns at ss_cold (`levelshift`).
 
 ## Running it
 
@@ -47,4 +71,20 @@ line `SIGNOFF PASS` is a sign-off. While open items stand in `signoff/pending`, 
 | `tests/` | Tests of the measurement scripts and of the logic; planted faults in `tests/faults/` |
 | `doc/` | The design review table and the design failures met so far |
 
-BENCH_TIMES
+## CPU time of the benches
+
+Each run uses one core. The times are wall-clock seconds of single runs on this machine, read from the run logs of
+`signoff sim` (start of the command to the end of the log), with other runs beside them.
+
+| Bench | Time of one run | Runs in a sign-off |
+|---|---|---|
+| `ota_ac` | 21 to 32 s | 4, and 4 more for the planted fault |
+| `settle` | 18 to 21 s | 4 |
+| `noise` | 2 to 4 s | 4 |
+| `offset` | 45 to 47 s (ten transient runs of one cycle each) | 360 |
+| `startup` (8 us of the macro) | about 10 minutes at reltol 1e-3 (tt, ss_hot, ff_hot); over 28 minutes at the configured 1e-4 (ss_cold) | 4 |
+| `convert`, `ramp` (68.5 us of the macro) | stopped at the 60-minute limit; about 41 s a cycle at reltol 1e-3, measured over 17.5 us | 1 and 4 |
+| `phasegen` | 83 s | none, design bench |
+
+The whole-macro runs are the heaviest by far: 1,443 transistors at about 1,200 time points a cycle, because
+ngspice lowers trtol to 1 once an XSPICE device is in the circuit (see `doc/failures.rst`).
