@@ -85,3 +85,14 @@ def test_supply_current_needs_edges(tmp_path):
     converter_table(tmp_path / "w.txt", ramp(4))
     with pytest.raises(WaveError):
         supply.mean_current(read_table(tmp_path / "w.txt"), "idda", "clkd", 1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.6, 0.9), (0.9, 1.6)])
+def test_worst_error_in_either_order(tmp_path, first, second):
+    errors = np.zeros(48)
+    errors[20], errors[30] = first, second
+    converter_table(tmp_path / "w.txt", np.full(48, 0.1 * LSB), errors)
+    error, times = conversion.conversion_error(read_table(tmp_path / "w.txt"), 2 * PERIOD)
+    worst = np.argmax(np.abs(error))
+    assert abs(error[worst] - (2 - 0.1)) < 1e-6
+    assert abs(times[worst] - ((20 if first > second else 30) * PERIOD + 417.5e-9)) < 5e-9

@@ -22,13 +22,13 @@ the input with first-order shaped quantization noise. The target is 65 dB SNDR i
 Every figure below comes from the schematic (no layout is drawn yet) and names the run that printed it. A run
 `signoff sim signoff/trident.toml BENCH` prints the same figures; the sign-off run holds them to the specification.
 
-| Row | Limit | Figure | Run | Status |
+| Quantity | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | OTA gain, lowest over VO = VCM and VCM ± 1.16 V | ≥ 80 dB | 100.2 dB at ss_hot (114.1 at tt) | `ota_ac`, four corners | met |
 | OTA phase margin, lowest of P1 with the strobed flash, P2 and P3 | ≥ 60 deg | 62.4 deg at ff_hot (68.8 at tt) | `ota_ac`, four corners | met |
 | Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.15 mV at ff_hot (0.016 at tt) | `settle`, four corners | met on the schematic; the row asks for the extracted core |
-| Wrap steps against VR, up and down | within 0.25 % (3 mV) | +2.1 and +4.1 mV at ff_hot, +0.1 and +1.3 mV at tt | `settle` | met at tt, ss_cold and ss_hot; 0.34 % at ff_hot |
-| Sign-independent part of a wrap | ≤ 0.3 mV | -0.55 mV at ss_hot, -0.05 mV at tt | `settle` (`wrap_even_mv`) | missed at ss_hot |
+| Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +2.1 and +4.1 mV at ff_hot, +0.1 and +1.3 mV at tt | `settle` | met at tt, ss_cold and ss_hot; the down step is 0.34 % over at ff_hot |
+| Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -0.55 mV at ss_hot, -0.05 mV at tt | `settle` (`wrap_even_mv`) | missed at ss_hot |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 43.1 at tt, 38.9 at ss_cold, 63.8 at ss_hot, 72.9 at ff_hot | `noise`, four corners | missed at the hot corners |
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 mV worst | `offset`, two samples at every corner and point | met in the samples run |
 | Offset before trim | reported | 4.49 mV worst | `offset`, as above | reported |
@@ -43,7 +43,7 @@ lists every open row with its reason, and `doc/failures.rst` the design failures
 Block figures from the design benches (no row): switch on-resistance 0.70 to 2.85 kOhm over 0.9 to 2.1 V at every
 corner (`tgate`); phase gaps 6.1 ns at ff and -40 C to 9.9 ns at ss_hot, shortest phase 153.3 ns at ss_hot, start-up
 in one cycle (`phasegen`); wrap decision at 1 mV 3.9 ns at tt and 6.2 ns at ss_hot, inside each corner's gap with
-1.97 ns to spare at ff_hot (`startup`); level shifter fall delay 1.3 ns at ss_cold (`levelshift`).
+1.97 ns to spare at ff_hot (`startup` at reltol 1e-3); level shifter fall delay 1.3 ns at ss_cold (`levelshift`).
 
 ## Running it
 
@@ -52,7 +52,7 @@ test command. After that, two commands serve:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. |
+| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. Today the run needs longer than its 60-minute limit and stops without figures; `make convert-short` runs the first 28 cycles of the same deck. |
 | `make check` | Builds the logic from source, runs the project's tests (closing with a line `N passed, N failed`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. |
 
 The sign-off needs `signoff`, the project's sign-off tool, which this kind of machine has on its PATH. Only its last
@@ -86,5 +86,6 @@ Each run uses one core. The times are wall-clock seconds of single runs on this 
 | `convert`, `ramp` (68.5 us of the macro) | stopped at the 60-minute limit; about 41 s a cycle at reltol 1e-3, measured over 17.5 us | 1 and 4 |
 | `phasegen` | 83 s | none, design bench |
 
-The whole-macro runs are the heaviest by far: 1,443 transistors at about 1,200 time points a cycle, because
-ngspice lowers trtol to 1 once an XSPICE device is in the circuit (see `doc/failures.rst`).
+The whole-macro runs are the heaviest by far: about 1,300 transistors (1,443 when the 41 s a cycle was measured,
+before the level shifter was simplified) at about 1,200 time points a cycle, because ngspice lowers trtol to 1 once
+an XSPICE device is in the circuit (see `doc/failures.rst`).
