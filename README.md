@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +2.1 and +4.1 mV at ff_hot, +0.1 and +1.3 mV at tt | `settle` | met at tt, ss_cold and ss_hot; the down step is 0.34 % over at ff_hot |
 | Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -0.55 mV at ss_hot, -0.05 mV at tt | `settle` (`wrap_even_mv`) | missed at ss_hot |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 43.1 at tt, 38.9 at ss_cold, 63.8 at ss_hot, 72.9 at ff_hot | `noise`, four corners | missed at the hot corners |
-| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 mV worst | `offset`, two samples at every corner and point | met in the samples run |
+| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 mV worst in two samples; 1.27 mV worst of the finished runs in ten | `offset`, two samples at every corner and point, then the ten-sample sign-off run | open: some held-code runs at 125 C stop with 'timestep too small' |
 | Offset before trim | reported | 4.49 mV worst | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot (reltol 1e-3) | `startup` | open: ss_cold has not finished within its limit |
 | Ramp error, every corner | ≤ 1.5 LSB | none: the run stops at its 60-minute limit | `ramp` | open |
