@@ -86,6 +86,7 @@ Each run uses one core. The times are wall-clock seconds of single runs on this 
 | `convert`, `ramp` (68.5 us of the macro) | stopped at the 60-minute limit; about 41 s a cycle at reltol 1e-3, measured over 17.5 us | 1 and 4 |
 | `phasegen` | 83 s | none, design bench |
 
-The whole-macro runs are the heaviest by far: about 1,300 transistors (1,443 when the 41 s a cycle was measured,
+A whole `bash .ci/run` on a clean clone took 89 minutes on 8 cores here, of which the specification rows took 5,308 s;
+the planted fault took 39 s. The whole-macro runs are the heaviest by far: about 1,300 transistors (1,443 when the 41 s a cycle was measured,
 before the level shifter was simplified) at about 1,200 time points a cycle, because ngspice lowers trtol to 1 once
 an XSPICE device is in the circuit (see `doc/failures.rst`).
