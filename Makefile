@@ -3,16 +3,24 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test signoff pending check convert convert-short clean
+CYCLES ?= 128
+
+.PHONY: all rtl test signoff pending check convert clean FORCE
 
 all: rtl
 
 # Compile the logic that the transistor runs load through d_cosim
-rtl: build/rtl/trident_cosim.vvp
+rtl: build/rtl/trident_cosim.vvp build/convert_cycles.inc
 
 build/rtl/trident_cosim.vvp: rtl/therm_count.sv rtl/differentiator.sv rtl/trident_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# Write the convert run's cycle count, renewed only when CYCLES changes
+build/convert_cycles.inc: FORCE
+	@mkdir -p build
+	@printf '* cycles of the convert run, written by make\n.param cycles=$(CYCLES)\n' > $@.new
+	@cmp -s $@.new $@ && rm -f $@.new || mv $@.new $@
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -27,13 +35,9 @@ pending:
 check: test
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-# Run the converter at the typical corner and print its figures
+# Run the converter at the typical corner and print its figures (make convert CYCLES=16 for a short run)
 convert: rtl
 	signoff sim signoff/trident.toml convert --corner tt
-
-# Run the first 28 cycles of the same, in about a quarter of the time
-convert-short: rtl
-	signoff sim signoff/trident.toml convert_short --corner tt
 
 clean:
 	rm -rf build

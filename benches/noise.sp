@@ -38,11 +38,9 @@ XS4J13 c4a3 vx3 on off vdda 0 tgate
 XS4J23 c4b3 vcm on off vdda 0 tgate
 CFL3 vo3 0 0.6p
 
-* charge on the summing node, over C2
-* With C1, C3D and C2 equal, 2 VX - VCM - VO is the charge that the phase leaves behind, in volts at the input.
-* Noise that the loop tracks moves VO and VX together and leaves this sum alone.
-BQ2 q2 0 v=2*v(vx2)-v(vcm)-v(vo2)
-BQ3 q3 0 v=2*v(vx3)-v(vcm)-v(vo3)
+* kT/C check: one switch and an exact 1 pF
+XSK vcm kc on off vdda 0 tgate
+CK kc 0 1p
 
 * noiseless DC paths that set the operating point, resonating with C2 near 0.2 Hz
 * A resistor would have to be near 1 TOhm to stay out of the band, and hot leakage through it saturates the OTA.
@@ -50,10 +48,14 @@ LDC2 vo2 vx2 1e12
 LDC3 vo3 vx3 1e12
 
 .control
-noise v(q2) VNREF dec 20 10 10G
+* read the voltage across the departing capacitor, whose charge stays on C2 when its switches open
+noise v(c1r2, c1l2) VNREF dec 20 10 10G
 let vn_p2 = onoise_total * 1e6
 echo "vn_p2_uv = $&vn_p2"
-noise v(q3) VNREF dec 20 10 10G
+noise v(c4a3, c4b3) VNREF dec 20 10 10G
 let vn_p3 = onoise_total * 1e6
 echo "vn_p3_uv = $&vn_p3"
+noise v(kc) VNREF dec 20 10 100G
+let vn_ktc = onoise_total * 1e6
+echo "ktc_check_uv = $&vn_ktc"
 .endc

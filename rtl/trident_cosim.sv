@@ -12,20 +12,9 @@ module trident_cosim (
     logic [4:0]        ones;
     logic signed [5:0] y;
     logic              ovr;
-    logic              clk = 1'b0;
-    realtime           last_edge = -1.0e9;
+    logic              clk;
 
-    // Pass one rising clock edge per 100 ns
-    // In the whole-macro runs each CLKD edge reached the logic twice within 30 ps, so every output fell back
-    // to zero; the real clock has 500 ns between edges.
-    always @(din[31]) begin
-        if (din[31] && $realtime - last_edge > 100.0) begin
-            clk = 1'b1;
-            last_edge = $realtime;
-        end else if (!din[31]) begin
-            clk = 1'b0;
-        end
-    end
+    assign clk = din[31];
 
     therm_count count (
         .therm (din[30:0]),

@@ -23,21 +23,24 @@ def output_codes(table, times):
 def conversion_error(table, start):
     """(error in LSB for each output, the output times) for outputs clocked after start.
 
-    The logic's output after a CLKD edge is the difference of the flash readings of this cycle and the last,
-    which hold the input that C1 sampled one cycle before the last P1E fall ahead of that edge.
+    The flash reading clocked on a CLKD edge was strobed in the P1 that ends at that edge, and it holds every input
+    that C1 had sampled before that P1 began. The logic's output is its difference from the reading before, so it
+    holds the input of the last P1E fall at least half a cycle before the edge. That pairing holds whichever side
+    of the edge the concurrent P1E fall lies.
     """
     time = column(table, "time")
     clkd, p1e = column(table, "clkd"), column(table, "p1e")
     edges = crossings(time, clkd, 0.5 * clkd.max(), rising=True)
     samples = crossings(time, p1e, 0.5 * p1e.max(), rising=False)
     edges = edges[(edges > start) & (edges < time[-1])]
-    if len(edges) < 2:
-        raise WaveError("fewer than two CLKD edges after the start")
+    if len(edges) < 3:
+        raise WaveError("fewer than three CLKD edges after the start")
+    period = float(np.median(np.diff(edges)))
     held = 0.5 * (edges[:-1] + edges[1:])
     edges = edges[:-1]
-    slot = np.searchsorted(samples, edges) - 2
+    slot = np.searchsorted(samples, edges - 0.5 * period, side="right") - 1
     if np.any(slot < 0):
-        raise WaveError("a CLKD edge has no P1E fall two cycles before it")
+        raise WaveError("a CLKD edge has no P1E fall half a cycle before it")
     lsb = np.mean(column(table, "vrp") - column(table, "vrn")) / 32.0
     x = (sample(time, column(table, "vin"), samples[slot]) - sample(time, column(table, "vcm"), samples[slot])) / lsb
     y = output_codes(table, held)

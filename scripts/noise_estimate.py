@@ -45,6 +45,15 @@ def estimate(transfer_uv, wrap_uv, temp_c, cap_corner="typ"):
     return parts, math.sqrt(sum(powers.values()) / OSR) * 1e6
 
 
+def check_ktc(measured_uv, temp_c, tolerance=0.05):
+    """The ratio of the deck's own switch and 1 pF noise to kT/C; a deck off by more than the tolerance fails."""
+    expected = math.sqrt(BOLTZMANN * (temp_c + 273.15) / CAPACITANCE) * 1e6
+    ratio = measured_uv / expected
+    if abs(ratio - 1) > tolerance:
+        raise WaveError(f"a switch and 1 pF read {measured_uv:.4g} uV against kT/C of {expected:.4g} uV")
+    return ratio
+
+
 def run(arguments):
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "run.log")
@@ -56,6 +65,7 @@ def run(arguments):
     except (KeyError, ValueError):
         raise WaveError("SIGNOFF_TEMP is missing or no number") from None
     parts, total = estimate(printed(text, "vn_p2_uv"), printed(text, "vn_p3_uv"), temp, os.environ.get("SIGNOFF_CAP", "typ"))
+    figure("ktc_check_ratio", check_ktc(printed(text, "ktc_check_uv"), temp))
     print("estimate from .noise of the transfer and wrap phases plus kT/C, not a periodic noise analysis")
     for name, value in parts.items():
         figure(name, value)

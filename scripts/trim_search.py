@@ -10,6 +10,8 @@ SEARCH_VDD = 3.3
 SEARCH_TEMP = 27.0
 CODES = 64
 ZERO_CODE = 32
+HOLD_VDD = (3.0, 3.3, 3.6)
+HOLD_TEMP = (-40.0, 27.0, 125.0)
 
 # The drift per cycle rises with the code on this OTA: a larger code steers more trim current into the
 # folding branch on the non-inverting side.
@@ -57,6 +59,14 @@ def search(offset, polarity=POLARITY):
     # Compare both neighbours of the zero, since bisection alone can end on the worse one
     best = min((low, high), key=lambda code: abs(seen[code]))
     return best, seen, ""
+
+
+def worst_point(held):
+    """The point of the largest |offset| in {(vdd, temp): mV}, and that offset."""
+    if not held:
+        raise TrimError("no held-code point was run")
+    point = max(held, key=lambda key: abs(held[key]))
+    return point, held[point]
 
 
 def measured(text, name):
@@ -136,26 +146,31 @@ def run(arguments):
     parser.parse_args(arguments)
     try:
         folder, header, netlist = (os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST"))
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as error:
         raise TrimError(f"the sign-off sets {error.args[0]}, and it is missing") from None
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     session = Session(write_deck(folder, header, netlist, root), folder)
     try:
+        # Search at the trim conditions
         print(f"searching at {SEARCH_VDD} V and {SEARCH_TEMP:g} C", flush=True)
         code, seen, note = search(lambda value: session.offset(value, SEARCH_VDD, SEARCH_TEMP))
         if note:
             print(f"note: {note}")
-        print(f"holding code {code} at {vdd:g} V and {temp:g} C", flush=True)
-        trimmed = session.offset(code, vdd, temp)
-        untrimmed = session.offset(ZERO_CODE, vdd, temp)
+        untrimmed = seen[ZERO_CODE] if ZERO_CODE in seen else session.offset(ZERO_CODE, SEARCH_VDD, SEARCH_TEMP)
+
+        # Hold the code over supply and temperature
+        print(f"holding code {code}", flush=True)
+        held = {(vdd, temp): session.offset(code, vdd, temp) for vdd in HOLD_VDD for temp in HOLD_TEMP}
     finally:
         session.close()
+    (worst_vdd, worst_temp), worst = worst_point(held)
     step = (seen[CODES - 1] - seen[0]) / (CODES - 1)
     print(f"code = {code}")
     print(f"search_mv = {seen[code]:.6g}")
     print(f"step_mv = {step:.6g}")
-    print(f"trimmed_mv = {abs(trimmed):.6g}")
+    print(f"trimmed_mv = {abs(worst):.6g}")
+    print(f"trimmed_vdd = {worst_vdd:.6g}")
+    print(f"trimmed_temp = {worst_temp:.6g}")
     print(f"untrimmed_mv = {abs(untrimmed):.6g}")
 
 

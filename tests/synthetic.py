@@ -14,7 +14,7 @@ def square(time, rise, fall, period=PERIOD, high=3.3, edge=1e-9):
     return high * (up - down)
 
 
-def converter_table(path, inputs, errors=None, lag=1, vcm=1.65):
+def converter_table(path, inputs, errors=None, lag=1, vcm=1.65, clkd_rise=167e-9):
     """A run of the macro whose output after each CLKD edge is the input sampled lag cycles before, plus errors.
 
     Input n steps onto VIN late in cycle n - 1, so that C1 samples it at the P1E fall of cycle n.
@@ -23,14 +23,14 @@ def converter_table(path, inputs, errors=None, lag=1, vcm=1.65):
     errors = np.zeros(cycles) if errors is None else np.asarray(errors, dtype=float)
     time = np.arange(0, cycles * PERIOD, 1e-9)
     p1e = square(time, 5e-9, 150e-9)
-    clkd = square(time, 167e-9, 333e-9, high=1.2)
+    clkd = square(time, clkd_rise, clkd_rise + 166e-9, high=1.2)
     index = np.clip(np.floor((time - 400e-9) / PERIOD).astype(int) + 1, 0, cycles - 1)
     vin = vcm + np.asarray(inputs)[index]
     output = np.zeros(cycles, dtype=int)
     for n in range(cycles):
         if n - lag >= 0:
             output[n] = int(np.round(inputs[n - lag] / LSB + errors[n]))
-    cycle = np.floor((time - 167.5e-9) / PERIOD).astype(int)
+    cycle = np.floor((time - clkd_rise - 0.5e-9) / PERIOD).astype(int)
     codes = np.where(cycle >= 0, output[np.clip(cycle, 0, cycles - 1)], 0)
     columns = {"time": time, "vin": vin, "vcm": np.full_like(time, vcm), "vrp": np.full_like(time, vcm + 0.6),
                "vrn": np.full_like(time, vcm - 0.6), "p1e": p1e, "clkd": clkd}

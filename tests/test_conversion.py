@@ -96,3 +96,21 @@ def test_worst_error_in_either_order(tmp_path, first, second):
     worst = np.argmax(np.abs(error))
     assert abs(error[worst] - (2 - 0.1)) < 1e-6
     assert abs(times[worst] - ((20 if first > second else 30) * PERIOD + 417.5e-9)) < 5e-9
+
+
+@pytest.mark.parametrize("clkd_rise", [149.5e-9, 150.5e-9])
+def test_pairing_with_clkd_beside_the_p1e_fall(tmp_path, clkd_rise):
+    # P1E falls through mid-rail at 150.5 ns; CLKD crosses 0.5 ns before it, then 0.5 ns after it
+    inputs = ramp(64) * np.sign(np.sin(np.arange(64)))
+    converter_table(tmp_path / "w.txt", inputs, clkd_rise=clkd_rise)
+    error, _ = conversion.conversion_error(read_table(tmp_path / "w.txt"), 2 * PERIOD)
+    assert np.max(np.abs(error)) <= 0.5 + 1e-6
+    assert len(error) > 55
+
+
+@pytest.mark.parametrize("clkd_rise", [149.5e-9, 150.5e-9])
+def test_pairing_one_cycle_early_is_seen(tmp_path, clkd_rise):
+    inputs = ramp(64) * np.sign(np.sin(np.arange(64)))
+    converter_table(tmp_path / "w.txt", inputs, lag=2, clkd_rise=clkd_rise)
+    error, _ = conversion.conversion_error(read_table(tmp_path / "w.txt"), 3 * PERIOD)
+    assert np.max(np.abs(error)) > 3

@@ -34,7 +34,7 @@ def test_small_capacitor_corner_is_noisier():
 
 
 def test_run_reads_the_log(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text("vn_p2_uv = 80.0\nvn_p3_uv = 60.0\n")
+    (tmp_path / "run.log").write_text("vn_p2_uv = 80.0\nvn_p3_uv = 60.0\nktc_check_uv = 72.5\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "125")
     noise_estimate.run([str(tmp_path)])
     assert "est_uvrms = " in capsys.readouterr().out
@@ -48,13 +48,30 @@ def test_missing_phase_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_value_fails(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text("vn_p2_uv = 8x.0\nvn_p3_uv = 60.0\n")
+    (tmp_path / "run.log").write_text("vn_p2_uv = 8x.0\nvn_p3_uv = 60.0\nktc_check_uv = 72.5\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "125")
     with pytest.raises(WaveError):
         noise_estimate.run([str(tmp_path)])
 
 
 def test_missing_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    with pytest.raises(WaveError):
+        noise_estimate.run([str(tmp_path)])
+
+
+def test_ktc_check_passes_near_kt_over_c():
+    assert noise_estimate.check_ktc(64.37, 27.0) == pytest.approx(1.0, abs=0.001)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0, 0.94, 1.06])
+def test_ktc_check_fails_off_kt_over_c(factor):
+    with pytest.raises(WaveError):
+        noise_estimate.check_ktc(64.37 * factor, 27.0)
+
+
+def test_missing_ktc_check_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("vn_p2_uv = 80.0\nvn_p3_uv = 60.0\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "125")
     with pytest.raises(WaveError):
         noise_estimate.run([str(tmp_path)])

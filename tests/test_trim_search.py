@@ -84,3 +84,14 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     with pytest.raises(TrimError):
         trim_search.run([])
+
+
+def test_worst_point_in_either_order():
+    points = {(3.0, -40.0): 0.4, (3.6, 125.0): -1.3, (3.3, 27.0): 0.9}
+    assert trim_search.worst_point(points) == ((3.6, 125.0), -1.3)
+    assert trim_search.worst_point(dict(reversed(list(points.items())))) == ((3.6, 125.0), -1.3)
+
+
+def test_no_held_point_fails():
+    with pytest.raises(TrimError):
+        trim_search.worst_point({})
