@@ -126,8 +126,11 @@ Logic outputs read as zero
 
 Logic clocked twice
    In the whole-macro runs the outputs y showed their value for about 30 ps after each CLKD edge and then fell to
-   zero, as a second clock edge on an unchanged code makes them. Small decks with the same logic held y between
-   edges. The co-simulated wrapper now passes one rising clock edge per 100 ns, and y then holds (4.5 us run at tt).
+   zero, as a second clock edge on an unchanged code makes them. The ADC bridge reads an input between its two
+   thresholds as unknown, and in Verilog both 0 to x and x to 1 are rising edges, so every CLKD edge clocked the
+   logic twice. Both thresholds now sit at mid-rail, and the wrapper passes CLKD straight through. A test drives
+   the co-simulated logic through its bridges with 3 ns clock edges and checks y through each whole cycle; with
+   the old thresholds and no guard it fails.
 
 Logic port wider than 32 bits
    A 33-bit input vector reached Icarus in the wrong bit order. The co-simulated wrapper keeps rst_n apart and packs
@@ -141,3 +144,21 @@ Whole-macro run time
    limit. At reltol 1e-3 some runs also stopped with 'timestep too small' at a clock edge (startup at ss_cold at
    1.8 us, a sine run at 5.5 us), so the macro decks keep the configuration's reltol of 1e-4, which is slower
    still. Not mended yet.
+
+Conversion error paired one cycle early
+   The error script paired each CLKD edge with the P1E fall two before it. CLKD rises 0.26 to 0.30 ns before P1E
+   falls, so y was compared with the input one cycle early. Each output is now paired with the last P1E fall at
+   least half a cycle before its edge, which holds whichever side of the edge the concurrent fall lies. The
+   script's tests put CLKD 0.5 ns before and 0.5 ns after the P1E fall.
+
+Noise read from a conserved sum
+   The noise bench read 2 VX - VCM - VO, which charge conservation on VX holds nearly constant, so it missed the
+   OTA noise that C1 and C3D carry away when their switches open. The bench now reads the voltage across the
+   departing capacitor (C1 at the end of P2, C3D at the end of P3) and checks itself on one switch and an exact
+   1 pF, which must give kT/C within 5 %.
+
+Offset runs at 125 C
+   With the code held under the sign-off's supply and temperature sweep, four of 360 held-code runs stopped with
+   'timestep too small' at their start at 125 C. One session now searches the code at 27 C and 3.3 V and then
+   holds it at all nine supply and temperature points itself. The cause of the earlier stops was not found, and
+   they have not recurred in the runs of the new bench listed in the README.
