@@ -2,6 +2,7 @@
 
 * supplies and reference with the bench's source resistance
 VDD vdda 0 {vdd}
+VDL vddd 0 {vddd}
 VRPS vrp_src 0 {vdd/2+0.6}
 VRNS vrn_src 0 {vdd/2-0.6}
 RRP vrp_src vrp 10
@@ -49,10 +50,10 @@ XCVO vo 0 cparasitic c=1p
 XF vo vrp vrn stf
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ vdda 0 flash
++ vdda vddd 0 flash
 .include $ROOT/cells/flash.spice
 
-* level shifter inputs and wiring on the outputs
+* logic inputs and wiring on the outputs
 XCT0 t0 0 cparasitic c=10f
 XCT1 t1 0 cparasitic c=10f
 XCT2 t2 0 cparasitic c=10f
@@ -86,19 +87,24 @@ XCT29 t29 0 cparasitic c=10f
 XCT30 t30 0 cparasitic c=10f
 
 .tran 20n 12000n
-.save v(vo) v(vrp) v(vrn) v(stf) i(VDD) i(VRPS)
+.save v(vo) v(vrp) v(vrn) v(stf) i(VDD) i(VDL) i(VRPS)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .save v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
 .save v(xf.tap1) v(xf.tap2) v(xf.tap3) v(xf.tap4) v(xf.tap5) v(xf.tap6) v(xf.tap7) v(xf.tap8)
 .save v(xf.tap9) v(xf.tap10) v(xf.tap11) v(xf.tap12) v(xf.tap13) v(xf.tap14) v(xf.tap15) v(xf.tap16)
 .save v(xf.tap17) v(xf.tap18) v(xf.tap19) v(xf.tap20) v(xf.tap21) v(xf.tap22) v(xf.tap23) v(xf.tap24)
 .save v(xf.tap25) v(xf.tap26) v(xf.tap27) v(xf.tap28) v(xf.tap29) v(xf.tap30) v(xf.tap31)
+.save v(xf.xlatch1.tb) v(xf.xlatch2.tb) v(xf.xlatch3.tb) v(xf.xlatch4.tb) v(xf.xlatch5.tb) v(xf.xlatch6.tb) v(xf.xlatch7.tb) v(xf.xlatch8.tb) v(xf.xlatch9.tb) v(xf.xlatch10.tb) v(xf.xlatch11.tb) v(xf.xlatch12.tb) v(xf.xlatch13.tb) v(xf.xlatch14.tb) v(xf.xlatch15.tb) v(xf.xlatch16.tb)
+.save v(xf.xlatch17.tb) v(xf.xlatch18.tb) v(xf.xlatch19.tb) v(xf.xlatch20.tb) v(xf.xlatch21.tb) v(xf.xlatch22.tb) v(xf.xlatch23.tb) v(xf.xlatch24.tb) v(xf.xlatch25.tb) v(xf.xlatch26.tb) v(xf.xlatch27.tb) v(xf.xlatch28.tb) v(xf.xlatch29.tb) v(xf.xlatch30.tb) v(xf.xlatch31.tb)
 .csparam supply={vdd}
+.csparam logic={vddd}
 .csparam cycles=24
 
 .control
 run
+rusage time totiter traniter tranpoints trantime
 let half = supply/2
+let logic_half = logic/2
 let period = 500n
 
 * read every output 20 ns after each strobe's midpoint, at the strobe's end and at the end of reset
@@ -119,10 +125,10 @@ while n < cycles
     meas tran early find v(t$&k) at=$&t_early > /dev/null
     meas tran late find v(t$&k) at=$&t_end > /dev/null
     meas tran held find v(t$&k) at=$&t_hold > /dev/null
-    let bit = early gt half
-    let late_bit = late gt half
-    let held_bit = held gt half
-    if (early > 0.1*supply & early < 0.9*supply) | (held > 0.1*supply & held < 0.9*supply)
+    let bit = early gt logic_half
+    let late_bit = late gt logic_half
+    let held_bit = held gt logic_half
+    if (early > 0.1*logic & early < 0.9*logic) | (held > 0.1*logic & held < 0.9*logic)
       let bad_levels = bad_levels + 1
     end
     if late_bit ne bit | held_bit ne bit
@@ -193,13 +199,13 @@ while i < 5
       let wrong_codes = wrong_codes + 1
     end
 
-    * time the tested unit wherever it changed its decision
-    if bit ne decision[(n - 1)*31 + tap - 1]
+    * time the tested unit where it changed its decision at 0.75 mV
+    if (bit ne decision[(n - 1)*31 + tap - 1]) & (j < 2)
       let t_start = n*period + 15n
       let strobe = n + 1
       let unit = tap - 1
       let tcross = -1
-      meas tran tcross trig v(stf) val=$&half rise=$&strobe targ v(t$&unit) val=$&half cross=1 td=$&t_start > /dev/null
+      meas tran tcross trig v(stf) val=$&half rise=$&strobe targ v(t$&unit) val=$&logic_half cross=1 td=$&t_start > /dev/null
       if tcross > 0
         let tdec_max = max(tdec_max, tcross)
         let timed = timed + 1
@@ -232,14 +238,137 @@ let tdec_flash_ns = 1e9*tdec_max
 
 * average the supplies over the whole cycles after the first
 let t_last = cycles*period
+let q_vdda = 1
+let q_vddd = 1
+let q_ref = 1
 meas tran q_vdda integ i(VDD) from=$&period to=$&t_last > /dev/null
+meas tran q_vddd integ i(VDL) from=$&period to=$&t_last > /dev/null
 meas tran q_ref integ i(VRPS) from=$&period to=$&t_last > /dev/null
 let idda_ua = -1e6*q_vdda/(t_last - period)
+let iddd_ua = -1e6*q_vddd/(t_last - period)
 let iladder_ua = -1e6*q_ref/(t_last - period)
+let idda_unit_ua = idda_ua/31
+
+* take the largest move of VO and of any tap from just before each strobe to the next input step
+* The input steps 300 ns into each cycle, so the window holds the strobe, the decision and the reset.
+let kick = 0
+let tap_kick = 0
+let kick_failed = 0
+let n = 1
+while n < cycles
+  let t_before = n*period + 18n
+  let t_stop = n*period + 295n
+  let ref = 1e6
+  let top = 1e6
+  let bottom = 1e6
+  meas tran ref find v(vo) at=$&t_before > /dev/null
+  meas tran top max v(vo) from=$&t_before to=$&t_stop > /dev/null
+  meas tran bottom min v(vo) from=$&t_before to=$&t_stop > /dev/null
+  if ref = 1e6 | top = 1e6 | bottom = 1e6
+    let kick_failed = kick_failed + 1
+  end
+  let kick = max(kick, max(top - ref, ref - bottom))
+  let k = 1
+  while k < 32
+    let ref = 1e6
+    let top = 1e6
+    let bottom = 1e6
+    meas tran ref find v(xf.tap$&k) at=$&t_before > /dev/null
+    meas tran top max v(xf.tap$&k) from=$&t_before to=$&t_stop > /dev/null
+    meas tran bottom min v(xf.tap$&k) from=$&t_before to=$&t_stop > /dev/null
+    if ref = 1e6 | top = 1e6 | bottom = 1e6
+      let kick_failed = kick_failed + 1
+    end
+    let tap_kick = max(tap_kick, max(top - ref, ref - bottom))
+    let k = k + 1
+  end
+  let n = n + 1
+end
+let kick_mv = 1e3*kick
+let tap_kick_mv = 1e3*tap_kick
+if kick_failed > 0
+  echo "ERROR: a kick measure failed"
+  let kick_mv = 1e6
+  let tap_kick_mv = 1e6
+end
+
+* find the largest voltage across any thin-oxide device of the output latches
+* Every thin-oxide terminal sits on T, TB, VDDD or VSS, so the spread of all of them bounds each device.
+let high = logic
+let low = 0
+let k = 0
+while k < 31
+  let high = max(high, vecmax(v(t$&k)))
+  let low = min(low, vecmin(v(t$&k)))
+  let k = k + 1
+end
+let high = max(high, vecmax(v(xf.xlatch1.tb)))
+let low = min(low, vecmin(v(xf.xlatch1.tb)))
+let high = max(high, vecmax(v(xf.xlatch2.tb)))
+let low = min(low, vecmin(v(xf.xlatch2.tb)))
+let high = max(high, vecmax(v(xf.xlatch3.tb)))
+let low = min(low, vecmin(v(xf.xlatch3.tb)))
+let high = max(high, vecmax(v(xf.xlatch4.tb)))
+let low = min(low, vecmin(v(xf.xlatch4.tb)))
+let high = max(high, vecmax(v(xf.xlatch5.tb)))
+let low = min(low, vecmin(v(xf.xlatch5.tb)))
+let high = max(high, vecmax(v(xf.xlatch6.tb)))
+let low = min(low, vecmin(v(xf.xlatch6.tb)))
+let high = max(high, vecmax(v(xf.xlatch7.tb)))
+let low = min(low, vecmin(v(xf.xlatch7.tb)))
+let high = max(high, vecmax(v(xf.xlatch8.tb)))
+let low = min(low, vecmin(v(xf.xlatch8.tb)))
+let high = max(high, vecmax(v(xf.xlatch9.tb)))
+let low = min(low, vecmin(v(xf.xlatch9.tb)))
+let high = max(high, vecmax(v(xf.xlatch10.tb)))
+let low = min(low, vecmin(v(xf.xlatch10.tb)))
+let high = max(high, vecmax(v(xf.xlatch11.tb)))
+let low = min(low, vecmin(v(xf.xlatch11.tb)))
+let high = max(high, vecmax(v(xf.xlatch12.tb)))
+let low = min(low, vecmin(v(xf.xlatch12.tb)))
+let high = max(high, vecmax(v(xf.xlatch13.tb)))
+let low = min(low, vecmin(v(xf.xlatch13.tb)))
+let high = max(high, vecmax(v(xf.xlatch14.tb)))
+let low = min(low, vecmin(v(xf.xlatch14.tb)))
+let high = max(high, vecmax(v(xf.xlatch15.tb)))
+let low = min(low, vecmin(v(xf.xlatch15.tb)))
+let high = max(high, vecmax(v(xf.xlatch16.tb)))
+let low = min(low, vecmin(v(xf.xlatch16.tb)))
+let high = max(high, vecmax(v(xf.xlatch17.tb)))
+let low = min(low, vecmin(v(xf.xlatch17.tb)))
+let high = max(high, vecmax(v(xf.xlatch18.tb)))
+let low = min(low, vecmin(v(xf.xlatch18.tb)))
+let high = max(high, vecmax(v(xf.xlatch19.tb)))
+let low = min(low, vecmin(v(xf.xlatch19.tb)))
+let high = max(high, vecmax(v(xf.xlatch20.tb)))
+let low = min(low, vecmin(v(xf.xlatch20.tb)))
+let high = max(high, vecmax(v(xf.xlatch21.tb)))
+let low = min(low, vecmin(v(xf.xlatch21.tb)))
+let high = max(high, vecmax(v(xf.xlatch22.tb)))
+let low = min(low, vecmin(v(xf.xlatch22.tb)))
+let high = max(high, vecmax(v(xf.xlatch23.tb)))
+let low = min(low, vecmin(v(xf.xlatch23.tb)))
+let high = max(high, vecmax(v(xf.xlatch24.tb)))
+let low = min(low, vecmin(v(xf.xlatch24.tb)))
+let high = max(high, vecmax(v(xf.xlatch25.tb)))
+let low = min(low, vecmin(v(xf.xlatch25.tb)))
+let high = max(high, vecmax(v(xf.xlatch26.tb)))
+let low = min(low, vecmin(v(xf.xlatch26.tb)))
+let high = max(high, vecmax(v(xf.xlatch27.tb)))
+let low = min(low, vecmin(v(xf.xlatch27.tb)))
+let high = max(high, vecmax(v(xf.xlatch28.tb)))
+let low = min(low, vecmin(v(xf.xlatch28.tb)))
+let high = max(high, vecmax(v(xf.xlatch29.tb)))
+let low = min(low, vecmin(v(xf.xlatch29.tb)))
+let high = max(high, vecmax(v(xf.xlatch30.tb)))
+let low = min(low, vecmin(v(xf.xlatch30.tb)))
+let high = max(high, vecmax(v(xf.xlatch31.tb)))
+let low = min(low, vecmin(v(xf.xlatch31.tb)))
+let lv_stress_v = high - low
 
 * fail loudly on any wrong or missing reading
 if bad_levels > 0 | late_or_lost > 0 | bubbles > 0 | wrong_codes > 0
-  echo "ERROR: flash outputs wrong, late, not held or not at VDDA levels"
+  echo "ERROR: flash outputs wrong, late, not held or not at VDDD levels"
   let ones_at_mid = -1
 end
 if ones_below_vrn ne 0 | ones_below_mid ne 15 | ones_at_mid ne 16 | ones_above_vrp ne 31
@@ -263,5 +392,10 @@ echo "ladder_err_mv = $&ladder_err_mv"
 echo "tdec_flash_ns = $&tdec_flash_ns"
 echo "iladder_ua = $&iladder_ua"
 echo "idda_ua = $&idda_ua"
+echo "idda_unit_ua = $&idda_unit_ua"
+echo "iddd_ua = $&iddd_ua"
+echo "kick_mv = $&kick_mv"
+echo "tap_kick_mv = $&tap_kick_mv"
+echo "lv_stress_v = $&lv_stress_v"
 .endc
 .end

@@ -4,6 +4,7 @@
 
 * supplies and references
 VDD vdda 0 {vdd}
+VDL vddd 0 {vddd}
 VCM vcm 0 {vdd/2}
 VRP vrp 0 {vdd/2+0.6}
 VRN vrn 0 {vdd/2-0.6}
@@ -109,7 +110,7 @@ XC2C4 vx4 out4 cap_cmim w=12.91u l=12.91u
 XC2D4 vx4 out4 cap_cmim w=12.91u l=12.91u
 XFLASH4 out4 vrp vrn vdda
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ vdda 0 flash
++ vdda vddd 0 flash
 XWRAP4 out4 0 cparasitic c=100f
 XWIREX4 vx4 0 cparasitic c=30f
 XWIREO4 out4 0 cparasitic c=30f
