@@ -8,17 +8,19 @@ VRNS vrn_src 0 {vdd/2-0.6}
 RRP vrp_src vrp 10
 RRN vrn_src vrn 10
 
-* strobe held low and high
+* strobe held low, and raised once for good
 VRESET reset 0 0
-VSTROBE strobe 0 {vdd}
+VSTF stf_src 0 pwl(0 0 20n 0 22n {vdd})
+RSTF stf_src strobe 100
 
-* VO at the bottom, middle and top of the ladder, each driven with a small signal
-VVOlowreset volowreset 0 dc {vdd/2-0.6} ac 1
-VVOlowstrobe volowstrobe 0 dc {vdd/2-0.6} ac 1
-VVOmidreset vomidreset 0 dc {vdd/2} ac 1
-VVOmidstrobe vomidstrobe 0 dc {vdd/2} ac 1
-VVOhighreset vohighreset 0 dc {vdd/2+0.6} ac 1
-VVOhighstrobe vohighstrobe 0 dc {vdd/2+0.6} ac 1
+* VO at the bottom, middle and top of the ladder, each raised by 10 mV in 100 ns
+* The latches have settled long before the ramp, so its current is the input capacitance alone.
+VVOlowreset volowreset 0 pwl(0 {vdd/2-0.6} 400n {vdd/2-0.6} 500n {vdd/2-0.6+10m})
+VVOlowstrobe volowstrobe 0 pwl(0 {vdd/2-0.6} 400n {vdd/2-0.6} 500n {vdd/2-0.6+10m})
+VVOmidreset vomidreset 0 pwl(0 {vdd/2} 400n {vdd/2} 500n {vdd/2+10m})
+VVOmidstrobe vomidstrobe 0 pwl(0 {vdd/2} 400n {vdd/2} 500n {vdd/2+10m})
+VVOhighreset vohighreset 0 pwl(0 {vdd/2+0.6} 400n {vdd/2+0.6} 500n {vdd/2+0.6+10m})
+VVOhighstrobe vohighstrobe 0 pwl(0 {vdd/2+0.6} 400n {vdd/2+0.6} 500n {vdd/2+0.6+10m})
 
 * flashes under test
 XFlowreset volowreset vrp vrn reset
@@ -41,18 +43,57 @@ XFhighstrobe vohighstrobe vrp vrn strobe
 + vdda vddd 0 flash
 .include $ROOT/cells/flash.spice
 
+.tran 5n 500n
+.save i(VVOlowreset) i(VVOlowstrobe) i(VVOmidreset) i(VVOmidstrobe) i(VVOhighreset) i(VVOhighstrobe)
+
 .control
-ac lin 1 1meg 1meg
-let omega = 2*pi*1e6
+run
+let slope = 10m/100n
 let c_reset = 0
-let c_reset = max(c_reset, abs(imag(i(VVOlowreset)))/omega)
-let c_reset = max(c_reset, abs(imag(i(VVOmidreset)))/omega)
-let c_reset = max(c_reset, abs(imag(i(VVOhighreset)))/omega)
+let q = 1e6
+meas tran q integ i(VVOlowreset) from=420n to=480n > /dev/null
+if q = 1e6
+  echo "ERROR: no input current measured"
+  let c_reset = 1
+end
+let c_reset = max(c_reset, abs(q)/(60n*slope))
+let q = 1e6
+meas tran q integ i(VVOmidreset) from=420n to=480n > /dev/null
+if q = 1e6
+  echo "ERROR: no input current measured"
+  let c_reset = 1
+end
+let c_reset = max(c_reset, abs(q)/(60n*slope))
+let q = 1e6
+meas tran q integ i(VVOhighreset) from=420n to=480n > /dev/null
+if q = 1e6
+  echo "ERROR: no input current measured"
+  let c_reset = 1
+end
+let c_reset = max(c_reset, abs(q)/(60n*slope))
 let cin_reset_ff = 1e15*c_reset
 let c_strobe = 0
-let c_strobe = max(c_strobe, abs(imag(i(VVOlowstrobe)))/omega)
-let c_strobe = max(c_strobe, abs(imag(i(VVOmidstrobe)))/omega)
-let c_strobe = max(c_strobe, abs(imag(i(VVOhighstrobe)))/omega)
+let q = 1e6
+meas tran q integ i(VVOlowstrobe) from=420n to=480n > /dev/null
+if q = 1e6
+  echo "ERROR: no input current measured"
+  let c_strobe = 1
+end
+let c_strobe = max(c_strobe, abs(q)/(60n*slope))
+let q = 1e6
+meas tran q integ i(VVOmidstrobe) from=420n to=480n > /dev/null
+if q = 1e6
+  echo "ERROR: no input current measured"
+  let c_strobe = 1
+end
+let c_strobe = max(c_strobe, abs(q)/(60n*slope))
+let q = 1e6
+meas tran q integ i(VVOhighstrobe) from=420n to=480n > /dev/null
+if q = 1e6
+  echo "ERROR: no input current measured"
+  let c_strobe = 1
+end
+let c_strobe = max(c_strobe, abs(q)/(60n*slope))
 let cin_strobe_ff = 1e15*c_strobe
 echo "cin_reset_ff = $&cin_reset_ff"
 echo "cin_strobe_ff = $&cin_strobe_ff"
