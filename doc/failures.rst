@@ -85,7 +85,37 @@ Ladder kicked by 300 mV
 
 Kickback onto VO
    In the flash bench, with VO modelled as 500 Ohm and 1 pF, the strobe kicked VO by about 70 mV for a few ns and
-   moved thresholds by 1 to 2 LSB. Not mended yet: the whole-macro runs are the check of how far the OTA holds VO.
+   moved thresholds by 1 to 2 LSB. Each unit now has a continuous preamplifier ahead of its latch, so VO and the
+   taps see only the preamplifier's gates.
+
+Preamplifier outputs floating
+   With VO far from a tap, one diode load of the preamplifier carries no current and its node floats. The latch's
+   strobe and reset then swung it by 0.9 V, and through the input device's overlap 20 saturated units kicked VO by
+   24 mV. Smaller latch inputs, a weak latch tail, slow reset devices and one weak shared strobe inverter spread the
+   charge over several nanoseconds: 2.9 to 6.7 mV over the corners.
+
+Output latch flipping on every strobe
+   The thick-oxide pull-downs of the VDDD latch hang on the latch nodes, and their gate charge depends on the held
+   state. At 0.5 um wide the latch flipped on every strobe below about 4 mV at its input. At the smallest size the
+   units read 0.25 mV steps correctly.
+
+PMOS preamplifier gain
+   With 8/2 um inputs the PMOS preamplifier gave 3.9 times gain, and the latch's offset left 3.3 mV of sigma in 24
+   seeds. 16/1.5 um inputs give 5.2 times and 2.3 mV. The NMOS preamplifier's 0.5/10 um loads put its outputs at
+   1.21 V at ss_hot, its inputs in triode and its gain at 0.7, so they are 1/10 um.
+
+Time step too small at the first strobe
+   The flash bench stopped at the first strobe edge with trouble at node vrp when the PMOS preamplifier's inputs
+   were drawn with four fingers. Two fingers of the same width run at every corner. The cause is not known.
+
+Flash operating point when strobed
+   The operating point of six strobed flashes failed through gmin and source stepping, so the input capacitance is
+   read from the current of a slow ramp on VO in a transient.
+
+Thin-oxide stress of the output latch
+   The flash bench, at its 20 ns largest step, shows the latch edges 1 to 4 mV past VDDD, most of it from the
+   integration. At 10 ps steps the peak is 1.321 V at ff_hot: the pull-down's channel charge pulls its drain below
+   VSS at the end of each set. Not mended.
 
 Level shifter crossbar
    The first shifter had a cross-coupled pair (eight devices). It was replaced by a thick-oxide inverter on VDDD

@@ -12,9 +12,9 @@ the input with first-order shaped quantization noise. The target is 65 dB SNDR i
  VIN ──Rsrc──o┤├o──┬── C1 ──┬──o┤├o──┐        ┌───────┤├───────┐
                    VCM(P2)  VCM(P1E) │  VX ───┤-               │
  VRP,VRN ──P1── C3 (two anti-parallel halves), onto VX on P3 ──┤   OTA  ──────┴── VO ──┬── wrap comparators ── UP/DN
- VCM ──P1── C3D, onto VX on P3 when there is no wrap ──────────┘  VCM ─┤+ TRIM[5:0]    └── flash: 31 StrongARM on rppd ladder
+ VCM ──P1── C3D, onto VX on P3 when there is no wrap ──────────┘  VCM ─┤+ TRIM[5:0]    └── flash: 31 preamplifier and latch units on rppd ladder
  CLK 6 MHz ── phasegen ── P1 P1E P2 P3 STW STF CLKA                                          │ T[30:0]
-                                                           32 level shifters to VDDD ────────┴─► ones count ─► modulo differentiator ─► y[5:0], OVR
+                                              flash outputs at VDDD, CLKD level shifter ────────┴─► ones count ─► modulo differentiator ─► y[5:0], OVR
 ```
 
 ## Results
@@ -63,7 +63,7 @@ line `SIGNOFF PASS` is a sign-off. While open items stand in `signoff/pending`, 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: `ota`, `strongarm`, `strongarm_p`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
+| `cells/` | One SPICE subcircuit a block: `ota`, `strongarm`, `strongarm_p`, `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
 | `rtl/` | SystemVerilog: ones count, modulo differentiator and the wrapper that the transistor runs load |
 | `benches/` | ngspice decks of the specification's rows and of the blocks |
 | `scripts/` | Measurements read from the runs: conversion error, supply current, start-up, noise estimate, and the trim search |
