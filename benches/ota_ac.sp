@@ -72,7 +72,7 @@ XC1A2 c1r2 c1l2 cap_cmim w=12.91u l=12.91u
 XC1B2 c1r2 c1l2 cap_cmim w=12.91u l=12.91u
 XC1C2 c1r2 c1l2 cap_cmim w=12.91u l=12.91u
 XC1D2 c1r2 c1l2 cap_cmim w=12.91u l=12.91u
-XFLASH2 out2 0 cap_cmim w=19.1u l=19.1u
+XFLASH2 out2 0 cap_cmim w=28.3u l=28.3u
 XWRAP2 out2 0 cparasitic c=100f
 XWIREX2 vx2 0 cparasitic c=30f
 XWIREO2 out2 0 cparasitic c=30f
@@ -93,14 +93,16 @@ XC3A3 c3a3 c3b3 cap_cmim w=12.83u l=12.83u
 XC3B3 c3a3 c3b3 cap_cmim w=12.83u l=12.83u
 XC3C3 c3b3 c3a3 cap_cmim w=12.83u l=12.83u
 XC3D3 c3b3 c3a3 cap_cmim w=12.83u l=12.83u
-XFLASH3 out3 0 cap_cmim w=19.1u l=19.1u
+XFLASH3 out3 0 cap_cmim w=28.3u l=28.3u
 XWRAP3 out3 0 cparasitic c=100f
 XWIREX3 vx3 0 cparasitic c=30f
 XWIREO3 out3 0 cparasitic c=30f
 
 * P1 again with the flash itself, strobed
+* Hold VO half an LSB above mid-scale, so that no unit sits on its threshold at the operating point.
+VCM4 vcm4 0 {vdd/2+0.6/32}
 IB4 vdda bias4 10u
-X4 vcm vx4 drive4 code0 code0 code0 code0 code0 code5 bias4 vrp vrn vdda 0 ota
+X4 vcm4 vx4 drive4 code0 code0 code0 code0 code0 code5 bias4 vrp vrn vdda 0 ota
 VINJ4 out4 drive4 dc 0 ac 1
 IINJ4 0 out4 dc 0 ac 0
 LDC4 out4 vx4 1e6
