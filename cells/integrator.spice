@@ -1,5 +1,43 @@
 * integrator
 
+.subckt wrapgate VO VRP VRN STW P3 P3B WUP WUPB WDN WDNB WNO WNOB VDDA VSS
+
+* preamplifiers
+* They keep the latches' strobe and reset charge off VO, VRP and VRN. Their
+* outputs sit between 1.2 and 2.1 V over the corners, where a PMOS-input latch
+* keeps more gate drive, so both latches take PMOS inputs.
+XBIAS VBN VBP VDDA VSS preamp_bias
+XPREU VO VRP UPA UPB VBN VDDA VSS preamp_n
+XPRED VRN VO DNA DNB VBP VDDA VSS preamp_p
+
+* wrap comparators
+XCMPU UPA UPB STW UP UPN VDDA VSS strongarm_p
+XCMPD DNA DNB STW DN DNN VDDA VSS strongarm_p
+
+* hold the decisions through P3
+* The latches close on P3, so a decision that comes later leaves the last cycle's and never half a wrap.
+XLUI UP UPI VDDA VSS hv_inv
+XLU1 UP P3B LUS VDDA VSS hv_nand2
+XLU2 UPI P3B LUR VDDA VSS hv_nand2
+XLU3 LUS UPDN UPD VDDA VSS hv_nand2
+XLU4 LUR UPD UPDN VDDA VSS hv_nand2
+XLDI DN DNI VDDA VSS hv_inv
+XLD1 DN P3B LDS VDDA VSS hv_nand2
+XLD2 DNI P3B LDR VDDA VSS hv_nand2
+XLD3 LDS DNDN DND VDDA VSS hv_nand2
+XLD4 LDR DND DNDN VDDA VSS hv_nand2
+
+* wrap enables
+XGU1 P3 UPD WUPB VDDA VSS hv_nand2
+XGU2 WUPB WUP VDDA VSS hv_inv
+XGD1 P3 DND WDNB VDDA VSS hv_nand2
+XGD2 WDNB WDN VDDA VSS hv_inv
+XGN1 UPD DND NOWRAP VDDA VSS hv_nor2
+XGN2 P3 NOWRAP WNOB VDDA VSS hv_nand2
+XGN3 WNOB WNO VDDA VSS hv_inv
+
+.ends wrapgate
+
 .subckt integrator VIN VCM VRP VRN VO IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 P1 P1B P1E P1EB P2 P2B P3 P3B STW VDDA VSS
 
 * amplifier
@@ -56,31 +94,8 @@ XS4N C4B VCM P1 P1B VDDA VSS tgate
 XS4J1 C4A VX WNO WNOB VDDA VSS tgate
 XS4J2 C4B VCM WNO WNOB VDDA VSS tgate
 
-* wrap comparators
-XCMPU VO VRP STW UP UPN VDDA VSS strongarm
-XCMPD VRN VO STW DN DNN VDDA VSS strongarm_p
-
-* hold the decisions through P3
-* The latches close on P3, so a decision that comes later leaves the last cycle's and never half a wrap.
-XLUI UP UPI VDDA VSS hv_inv
-XLU1 UP P3B LUS VDDA VSS hv_nand2
-XLU2 UPI P3B LUR VDDA VSS hv_nand2
-XLU3 LUS UPDN UPD VDDA VSS hv_nand2
-XLU4 LUR UPD UPDN VDDA VSS hv_nand2
-XLDI DN DNI VDDA VSS hv_inv
-XLD1 DN P3B LDS VDDA VSS hv_nand2
-XLD2 DNI P3B LDR VDDA VSS hv_nand2
-XLD3 LDS DNDN DND VDDA VSS hv_nand2
-XLD4 LDR DND DNDN VDDA VSS hv_nand2
-
-* wrap enables
-XGU1 P3 UPD WUPB VDDA VSS hv_nand2
-XGU2 WUPB WUP VDDA VSS hv_inv
-XGD1 P3 DND WDNB VDDA VSS hv_nand2
-XGD2 WDNB WDN VDDA VSS hv_inv
-XGN1 UPD DND NOWRAP VDDA VSS hv_nor2
-XGN2 P3 NOWRAP WNOB VDDA VSS hv_nand2
-XGN3 WNOB WNO VDDA VSS hv_inv
+* wrap decisions and enables
+XWRAP VO VRP VRN STW P3 P3B WUP WUPB WDN WDNB WNO WNOB VDDA VSS wrapgate
 
 * estimated plate and wire loads
 XCPX VX VSS cparasitic c=20f

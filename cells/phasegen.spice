@@ -26,7 +26,7 @@ Xwait2_b wait2_r ready2 VDDA VSS hv_inv
 
 Xwait3_a P2B wait3_a VDDA VSS hv_inv
 XRwait3 wait3_a wait3_r VSS rppd w=0.5u l=62u b=0
-XCwait3 wait3_r VSS cap_cmim w=12.9u l=12.9u
+XCwait3 wait3_r VSS cap_cmim w=16.3u l=16.3u         $ 400 fF, room for the wrap decision after STW
 Xwait3_b wait3_r ready3 VDDA VSS hv_inv
 
 * phase gating
@@ -67,15 +67,32 @@ XMp7 P3 drive3 VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
 XMn8 P3B P3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMp8 P3B P3 VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=1
 
-* wrap strobe and logic clock
-Xstrobe_wrap slot3b STW VDDA VSS hv_inv
+* wrap strobe
+* STW rises once P2B has risen through a short RC, and falls once P1B has
+* fallen. The comparators then strobe after P2's switches open and reset in
+* P1, after the wrap enables have followed P3 down.
+XRwrap wait3_a wrap_r VSS rppd w=0.5u l=38u b=0     $ 20 kOhm
+XCwrap wrap_r VSS cap_cmim w=5.8u l=5.8u             $ 50 fF
+Xwrap_late wrap_r wrap_late VDDA VSS hv_inv
+Xwrap_slot slot2b P1B wrap_slotb VDDA VSS hv_nand2
+Xwrap_open wrap_slotb wrap_open VDDA VSS hv_inv
+Xwrap_gate wrap_late wrap_open stwb VDDA VSS hv_nand2
+XMn10 STW stwb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1    $ two comparator strobes and wiring
+XMp10 STW stwb VDDA VDDA sg13_hv_pmos w=2.5u l=0.45u ng=1
+
+* logic clock
 Xclock_logic slot2b CLKA VDDA VSS hv_inv
 
 * flash strobe
-* STF is the second half of slot 1 while P1 is high. The rising clock ends
-* it through three stages, 2 ns or more before P1 falls.
-Xflash_slot slot1 P1 flash_slotb VDDA VSS hv_nand2
-Xflash_gate CLK flash_slotb flash_on VDDA VSS hv_nor2
+* STF sets in the second half of slot 1 and resets once P1B has risen through
+* a short RC, so the units' reset charge arrives after P1's switches have
+* opened. A latch holds it across the clock edge that ends slot 1.
+Xflash_set slot1b CLK flash_set VDDA VSS hv_nor2
+XRflash wait2_a flash_r VSS rppd w=0.5u l=38u b=0   $ 20 kOhm
+XCflash flash_r VSS cap_cmim w=5.8u l=5.8u           $ 50 fF
+Xflash_reset flash_r flash_reset VDDA VSS hv_inv
+Xflash_latch flash_reset flash_offb flash_on VDDA VSS hv_nor2
+Xflash_latchb flash_set flash_on flash_offb VDDA VSS hv_nor2
 Xflash_inv flash_on flash_onb VDDA VSS hv_inv
 XMn9 STF flash_onb VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1   $ 31 flash units, about 0.6 pF
 XMp9 STF flash_onb VDDA VDDA sg13_hv_pmos w=8u l=0.45u ng=1
