@@ -6,7 +6,8 @@
 VDDA vdda 0 {vdd}
 VBENCH vbench 0 {vdd}
 VCMS vcm_src 0 {vdd/2}
-RCM vcm_src vcm 20
+* The common-mode buffer has 2 Ohm: with 20 Ohm, runs stopped with 'timestep too small' at node vcm.
+RCM vcm_src vcm 2
 CCM vcm 0 50p
 VRPS vrp_src 0 {vdd/2+0.6}
 RRP vrp_src vrp 20

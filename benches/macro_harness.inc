@@ -10,7 +10,8 @@ VRPS vrp_src 0 pwl(0 0 {tramp} {vdd/2+0.6})
 VRNS vrn_src 0 pwl(0 0 {tramp} {vdd/2-0.6})
 
 * reference and common-mode buffers, 20 Ohm out with local decoupling
-RCM vcm_src vcm 20
+* The common-mode buffer has 2 Ohm: with 20 Ohm, runs stopped with 'timestep too small' at node vcm.
+RCM vcm_src vcm 2
 CCM vcm 0 50p
 RRP vrp_src vrp 20
 CRP vrp 0 50p

@@ -15,7 +15,7 @@ RSRC vin_src vin 500
 
 * integrator loaded by the flash as in P3
 XCORE vin vcm vrp vrn vo ibias trim0 trim1 trim2 trim3 trim4 trim5 p1 p1b p1e p1eb p2 p2b p3 p3b stw vdda 0 integrator
-CFLASH vo 0 0.55p
+CFLASH vo 0 1.2p
 
 * start 0.45 V above common mode
 .ic v(vo)={vdd/2+0.45} v(xcore.vx)={vdd/2}

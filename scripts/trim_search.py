@@ -135,7 +135,7 @@ def write_deck(folder, header, netlist, root):
     with open(deck, "w") as stream:
         stream.write("* offset trim search\n")
         stream.write(f".include {header}\n.include {netlist}\n")
-        for name in ("cells/integrator.spice", "benches/core_supplies.inc", "benches/core_phases.inc", "benches/offset_core.inc"):
+        for name in ("cells/integrator.spice", "benches/core_supplies.inc", "benches/core_clock.inc", "benches/offset_core.inc"):
             stream.write(f".include {root}/{name}\n")
         stream.write(".end\n")
     return deck
