@@ -52,7 +52,7 @@ test command. After that, two commands serve:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. Today the run needs longer than its 60-minute limit and stops without figures; `make convert-short` runs the first 28 cycles of the same deck. |
+| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. Today the 128-cycle run needs longer than its 60-minute limit and stops without figures; `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
 | `make check` | Builds the logic from source, runs the project's tests (closing with a line `N passed, N failed`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. |
 
 The sign-off needs `signoff`, the project's sign-off tool, which this kind of machine has on its PATH. Only its last
