@@ -25,17 +25,18 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Quantity | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | OTA gain, lowest over VO = VCM and VCM ± 1.16 V | ≥ 80 dB | 100.2 dB at ss_hot (114.1 at tt) | `ota_ac`, four corners | met |
-| OTA phase margin, lowest of P1 with the strobed flash, P2 and P3 | ≥ 60 deg | 62.4 deg at ff_hot (68.8 at tt) | `ota_ac`, four corners | met |
-| Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.15 mV at ff_hot (0.016 at tt) | `settle`, four corners | met on the schematic; the row asks for the extracted core |
-| Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +2.1 and +4.1 mV at ff_hot, +0.1 and +1.3 mV at tt | `settle` | met at tt, ss_cold and ss_hot; the down step is 0.34 % over at ff_hot |
-| Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -0.55 mV at ss_hot, -0.05 mV at tt | `settle` (`wrap_even_mv`) | missed at ss_hot |
-| In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 43.1 at tt, 38.9 at ss_cold, 63.8 at ss_hot, 72.9 at ff_hot | `noise`, four corners | missed at the hot corners |
-| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 mV worst in two samples; 1.27 mV worst of the finished runs in ten | `offset`, two samples at every corner and point, then the ten-sample sign-off run | open: some held-code runs at 125 C stop with 'timestep too small' |
-| Offset before trim | reported | 4.49 mV worst | `offset`, as above | reported |
+| OTA phase margin, lowest of P1 (1.5 pF stand-in for the strobed flash, and the real flash in reset), P2 and P3 | ≥ 60 deg | 62.4 deg at ff_hot (68.8 at tt) | `ota_ac`, four corners | met |
+| Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.149 mV at ff_hot (0.016 at tt) | `settle` on the phase generator, four corners | met on the schematic; the row asks for the extracted core |
+| Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +3.4 and +1.9 mV at ff_hot, +2.0 and -0.4 mV at tt | `settle` on the phase generator | the up step is 0.28 % over at ff_hot |
+| Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -1.76 mV at ss_cold, -1.11 mV at tt | `settle` (`wrap_even_mv`) on the phase generator | missed at every corner |
+| In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot, 46.5 at ff_hot | `noise` (across the departing capacitor), four corners | missed at ff_hot |
+| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.73 mV worst of five samples at tt on ideal phases; on the phase generator one of two samples stopped | `offset`, five and then two samples at tt | open: 'timestep too small' at node vcm |
+| Offset before trim | reported | 6.5 mV worst of five samples at tt, ideal phases | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot (reltol 1e-3) | `startup` | open: ss_cold has not finished within its limit |
 | Ramp error, every corner | ≤ 1.5 LSB | none: the run stops at its 60-minute limit | `ramp` | open |
-| Sine error, tt | ≤ 1.5 LSB | none: the run stops at its 60-minute limit | `convert` | open |
-| Analog supply current, tt | ≤ 1.1 mA | 0.57 mA over the first 25 cycles | the `convert_short` deck run by hand at reltol 1e-3 | measured on 25 cycles only |
+| Flash reading against the taps below VO (budget) | within one unit | exact in every cycle, VO kicked 3.9 mV at most | `make convert CYCLES=4`, `flash_reading.py` | shown at tt only |
+| Sine error, tt | ≤ 1.5 LSB | 0.61 LSB over the 4 outputs of a 4-cycle run; the 128-cycle run stops at its limit | `make convert CYCLES=4`, reltol 1e-3 | open |
+| Analog supply current, tt | ≤ 1.1 mA | 0.608 mA over 4 cycles | `make convert CYCLES=4`, reltol 1e-3 | measured on 4 cycles only |
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
