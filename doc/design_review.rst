@@ -77,7 +77,43 @@ names the test or run that covers the finding in this project, and says plainly 
 Second review
 -------------
 
-A second reading of the plan and the specification found two more cases. Both held for the plan.
+A second reading of the plan and the specification found two more cases. Both held for the plan. They are
+numbered S1 and S2 here, so that they do not clash with the review of the first landing below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - S1
+     - The converter's input offset is twice the OTA's, because C1 and C3D each carry the OTA offset onto C2 every
+       cycle. A trim row read on the OTA alone would pass at 1.5 mV while the converter sits at 3 mV, and switch
+       charge and hot leakage on VX would go unmeasured.
+     - high
+     - The trim search and the offset row both read the input offset as VO's drift over one whole cycle of the
+       clocked integrator at VIN = VCM, with the switches and comparators in place. One trim code moves that offset
+       by about 1 mV, twice the OTA's step.
+     - The offset bench (``offset.trimmed_mv``, ``offset.untrimmed_mv``, ``offset.step_mv``).
+   * - S2
+     - Taken modulo the wrap step, the model's agreement with the transistors cannot see a wrong or missing wrap: a
+       model whose wrap is dead gives differences of 0, 1.2 and 1.2 V, all zero modulo 1.2 V.
+     - high
+     - The outputs are to be compared directly, with one wrap step of difference allowed only in a cycle whose
+       pre-wrap output lies within 5 mV of that comparator's measured threshold; those cycles are counted and
+       printed.
+     - Not built yet: the model and its agreement row are on the pending list, and the rule stands in the row's
+       reason there.
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches and scripts were read against the specification and the plan, and a short whole-macro
+run was read from its waveforms. Rows 9 to 14 came from that reading; rows 15 to 18 from a reading of the repairs
+for rows 9, 12 and 14. Figures in the last column are from the schematic, and name the bench that printed them.
 
 .. list-table::
    :header-rows: 1
@@ -89,20 +125,75 @@ A second reading of the plan and the specification found two more cases. Both he
      - Fix, or the reason for none
      - Test or run that covers it
    * - 9
-     - The converter's input offset is twice the OTA's, because C1 and C3D each carry the OTA offset onto C2 every
-       cycle. A trim row read on the OTA alone would pass at 1.5 mV while the converter sits at 3 mV, and switch
-       charge and hot leakage on VX would go unmeasured.
+     - STW rose before P2's switches opened and fell before P3's had opened, so the wrap comparators' input charge
+       reached VX while C1, C3 or C3D was still on it. The block benches drove the integrator from ideal phases, so
+       none of them saw it.
      - high
-     - The trim search and the offset row both read the input offset as VO's drift over one whole cycle of the
-       clocked integrator at VIN = VCM, with the switches and comparators in place. One trim code moves that offset
-       by about 1 mV, twice the OTA's step.
-     - The offset bench (``offset.trimmed_mv``, ``offset.untrimmed_mv``, ``offset.step_mv``).
+     - STW strobes after P2 opens and resets after the wrap enables fall; the block benches take their phases from the
+       phase generator (``benches/core_clock.inc``), and the ideal phase file is gone.
+     - The phasegen bench prints each strobe and reset margin against the switch edge that it follows (schematic):
+       ``stw_rise_margin_ns`` 1.67, 2.24 and 1.94 and ``stf_fall_margin_ns`` 2.43, 3.39 and 2.82 at tt, ss_hot and
+       ss_cold. At ff_hot the bench found no rising edge of the UP enable and printed no figures, so the row stays
+       in the pending list (``phasegen_ff_hot``).
    * - 10
-     - Taken modulo the wrap step, the model's agreement with the transistors cannot see a wrong or missing wrap: a
-       model whose wrap is dead gives differences of 0, 1.2 and 1.2 V, all zero modulo 1.2 V.
+     - The noise bench read 2 VX - VCM - VO, which charge conservation holds nearly constant, and missed the OTA
+       noise that C1 and C3D carry away.
      - high
-     - The outputs are to be compared directly, with one wrap step of difference allowed only in a cycle whose
-       pre-wrap output lies within 5 mV of that comparator's measured threshold; those cycles are counted and
-       printed.
-     - Not built yet: the model and its agreement row are on the pending list, and the rule stands in the row's
-       reason there.
+     - The bench reads the voltage across the departing capacitor (C1 at the end of P2, C3 or C3D at the end of P3),
+       and a deck of one switch and 1 pF checks kT/C.
+     - The noise bench (``ktc_check_ratio`` 1.002 to 1.004; ``est_uvrms`` 39.1, 33.0, 41.0 and 46.5 at tt, ss_cold,
+       ss_hot and ff_hot, an estimate; ff_hot misses the 45 uVrms row and is listed). Tests of
+       ``scripts/noise_estimate.py``.
+   * - 11
+     - The conversion error paired each CLKD edge with the P1E fall two before it, while CLKD rises just before P1E
+       falls, so y was compared with x one cycle early.
+     - medium
+     - Each CLKD edge is paired with the last P1E fall at least half a cycle before it.
+     - ``tests/test_conversion.py``: CLKD 0.5 ns before and 0.5 ns after the P1E fall.
+   * - 12
+     - STF ended before P1's switches opened, so the units' reset charge reached the references while C3 sampled them.
+     - medium
+     - STF ends after P1 opens.
+     - The settle bench prints the up and down wrap steps against VR with the real flash and phase generator
+       (``up_vs_vr_mv``, ``down_vs_vr_mv``: +3.4 and +1.9 mV at ff_hot).
+   * - 13
+     - The whole macro cost about 79 CPU-s a cycle, so no 128-cycle row finished and CI took 89 minutes.
+     - high
+     - Fewer flash devices (20 a unit against 28, and no separate level shifters), reltol 1e-3, KLU, trtol above 1
+       once the stops at the clock edges are cured. The CPU table in the README holds the measured cost.
+     - The README's CPU table, from runs of the convert deck at tt with its cycle count set by ``make convert
+       CYCLES=N``.
+   * - 14
+     - The strobe of the 31 flash units kicked VO by +124 to -308 mV, and the flash read up to four units fewer than
+       the taps below VO.
+     - high
+     - Each unit has a continuous preamplifier in front of its StrongARM, so the latch's charge stays off VO.
+     - ``scripts/flash_reading.py`` after ramp and convert prints ``flash_miss_units`` and ``kick_mv`` (0 units and
+       3.5 to 3.9 mV in 4-cycle convert runs at tt); its tests.
+   * - 15
+     - With STW after P2 opens, the UP comparator's own input charge moves VO about 50 mV before it decides, so its
+       threshold in the circuit sits well above VRP.
+     - high
+     - The wrap comparators have preamplifiers in front of their latches, as the flash units do.
+     - The wrap_threshold bench steps the pre-wrap VO across VRP and VRN in 5 mV steps and prints each threshold
+       (schematic): up and down thresholds -2.12 and -1.51 mV at ss_hot, +2.28 and -0.86 mV at ss_cold, +1.22 and
+       +0.27 mV at ff_hot, all within 5 mV. At tt the run stopped with 'timestep too small' (see the design
+       failures), so that corner stays in the pending list (``wrap_threshold_tt``).
+   * - 16
+     - Equal sampling capacitors would not make the switches' charge common-mode, and the thresholds would get a
+       tap-dependent pattern.
+     - medium
+     - No sampling switches: the units' preamplifiers read VO and the taps continuously.
+     - The flash bench prints the thresholds against their taps (error at most 0.21 mV, helper runs of the flash
+       bench, schematic, not re-run on main).
+   * - 17
+     - Inputs floating on sampling capacitors scale the offset behind the input pair, and large ones load VO.
+     - medium
+     - The preamplifier replaces sampling; VO sees 1.18 pF in reset and 1.21 pF strobed.
+     - The flash bench's offset over 24 seeds (2.3 mV sigma); flash_cin; ota_ac with the real flash in P1 (in reset,
+       because the strobed operating point does not converge) and a 1.5 pF stand-in (62.4 degrees worst).
+   * - 18
+     - Sampling both inputs of 31 units would add about 124 transistors to a run that must shrink.
+     - low
+     - No sampling switches; a unit is 20 devices against the 28 of the first landing.
+     - ``scripts/devices.tcl`` counts devices per block for the README's CPU table.

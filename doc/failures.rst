@@ -192,3 +192,29 @@ Offset runs at 125 C
    'timestep too small' at their start at 125 C. One session now searches the code at 27 C and 3.3 V and then
    holds it at all nine supply and temperature points itself. The cause of the earlier stops was not found, and
    they have not recurred in the runs of the new bench listed in the README.
+
+Stops with 'timestep too small' are NaN solutions
+   The whole-macro runs stop with 'timestep too small' at a node that changes from run to run (vcm, clk, trim0,
+   ibias) or with 'cause unrecorded'. With ngspice's ``ngdebug`` set, the Newton solution holds NaN before each stop,
+   and the step is cut down to 1e-20 s without ever converging again. The stops come sooner the looser the
+   tolerances: reltol 3e-3 and 5e-3, trtol 2, 3 and 7, larger gmin, smaller rshunt, larger abstol and vntol all
+   stopped 4-cycle convert runs at tt within 1 us, while reltol 1e-3 and 2e-3 at trtol 1 ran them through. 128-cycle
+   converts at tt stopped at 11.1 us (reltol 1e-3) and 6.6 us (reltol 2e-3).
+
+   Narrowed down on this machine: the phase generator alone in the macro's bench (no flash, no core, no XSPICE
+   device, every rppd and MIM capacitor replaced by an ideal element) stops the same way at reltol 1e-3 and trtol 7,
+   and so does one hv_dff wired as a toggle on the 6 MHz clock (6 of 12 runs with the clock shifted in 37 ns steps).
+   The same toggle ran clean in 12 of 12 runs at trtol 1, and in 12 of 12 with ``chgtol=1e-16`` at trtol 7. In
+   ngspice's public source, read here, the OSDI load (the interface of the kit's PSP transistors) reads its terminal
+   voltages from the last Newton iterate and has no predictor step, so a step that is retried after a failed
+   iteration starts again from that iterate; once it holds NaN, every retry does. This reading of the source is not
+   proven by a run. The off-side outputs of the preamplifiers and the latches' tail and side nodes float in reset; a
+   tail reset in the wrap comparators cured one stopped offset run but not the stress runs of the macro, so it was
+   not taken into the design.
+
+Start-up read from a long first cycle
+   At reltol 1e-3 with KLU the start-up post at tt counted the P1 that rises with the supply, before the clock runs,
+   as the start of a good 1 us cycle, and printed 0 cycles; it also stopped when the spare comparators' first
+   decision after settling repeated the one that they took during the supply ramp, so their outputs had no edge
+   to time. A cycle now counts only at the clock's own length (within 5 %), and decisions are timed from the
+   second strobe after settling on. Two tests cover them, and each fails without its fix.

@@ -34,7 +34,10 @@ def first_valid_cycle(table):
             good.append(False)
             continue
         p1_fall, p2_rise, p2_fall, p3_rise, p3_fall = within[3][0], within[1][0], within[4][0], within[2][0], within[5][0]
-        good.append(bool(p1_fall < p2_rise < p2_fall < p3_rise < p3_fall < end) and bool(inside[index]))
+        # a cycle counts only at the clock's own length, so a P1 that rises with the supply before the clock runs
+        # does not make a good cycle
+        regular = abs((end - begin) - CYCLE) <= 0.05 * CYCLE
+        good.append(bool(p1_fall < p2_rise < p2_fall < p3_rise < p3_fall < end) and bool(inside[index]) and regular)
     for index in range(len(good)):
         if all(good[index:]) and len(good) - index >= 2:
             return index, starts
@@ -67,7 +70,9 @@ def decision_times(table, after):
     starts = edges(table, "p3_spare", True)
     outputs = [np.sort(np.concatenate((edges(table, name, True), edges(table, name, False)))) for name in ("up_spare", "down_spare")]
     longest, margin = 0.0, math.inf
-    for strobe in strobes[:-1]:
+    # The first strobe after settling may repeat the decision that the comparator took during the supply ramp, and
+    # then its output has no edge to time; the decisions are timed from the second strobe on.
+    for strobe in strobes[1:-1]:
         window_end = strobe + CYCLE / 3
         for found in outputs:
             after_strobe = found[(found > strobe) & (found < window_end)]

@@ -10,7 +10,8 @@ from waves import WaveError, read_table
 VDD = 3.3
 
 
-def macro_table(path, gaps=(8e-9, 12e-9, 10e-9), begin=3e-6, vo_inside_from=3.5e-6, decision=(3e-9, 5e-9), stop=8e-6):
+def macro_table(path, gaps=(8e-9, 12e-9, 10e-9), begin=3e-6, vo_inside_from=3.5e-6, decision=(3e-9, 5e-9), stop=8e-6,
+                held=()):
     """Phases that start at begin, with the given gaps after P1, P2 and P3, and spare comparators of known delay."""
     time = np.arange(0, stop, 0.2e-9)
     vdda = np.clip(time / 1e-6, 0, 1) * VDD
@@ -29,6 +30,11 @@ def macro_table(path, gaps=(8e-9, 12e-9, 10e-9), begin=3e-6, vo_inside_from=3.5e
                "vrp": np.full_like(time, 2.25), "vrn": np.full_like(time, 1.05), "stw_spare": stw, "p3_spare": p3_spare}
     for name, delay in zip(("up_spare", "down_spare"), decision):
         level = np.mod(cycle + (since >= delay), 2)
+        for start in held:
+            # the comparator repeats its last decision at this strobe, so its output has no edge there
+            window = (time >= start) & (time < start + 500e-9)
+            before = np.searchsorted(time, start) - 1
+            level = np.where(window, level[before], level)
         columns[name] = VDD * level
     write_table(path, columns)
 
@@ -81,3 +87,33 @@ def test_missing_column_fails(tmp_path):
     (tmp_path / "w.txt").write_text("\n".join(lines))
     with pytest.raises(WaveError):
         startup.run([str(tmp_path / "w.txt")])
+
+
+def test_first_strobe_may_repeat_a_start_up_decision(tmp_path):
+    # settled at 3.0 us; the strobe just after it repeats the last decision, the later ones alternate
+    first = 3.0e-6 + 2 * 500e-9 / 3 - 6e-9 + 0.5e-9
+    macro_table(tmp_path / "w.txt", held=(first,))
+    table = read_table(tmp_path / "w.txt")
+    longest, margin = startup.decision_times(table, 3.0e-6)
+    assert longest == pytest.approx(5e-9, abs=0.3e-9)
+
+
+def test_later_missing_decision_fails(tmp_path):
+    later = 3.0e-6 + 3 * 500e-9 + 2 * 500e-9 / 3 - 6e-9 + 0.5e-9
+    macro_table(tmp_path / "w.txt", held=(later,))
+    table = read_table(tmp_path / "w.txt")
+    with pytest.raises(WaveError, match="did not decide"):
+        startup.decision_times(table, 3.0e-6)
+
+
+def test_long_first_cycle_does_not_count(tmp_path):
+    # P1 rises with the supply at 0.5 us and one P2 and one P3 follow just before the clock's first cycle at 3 us:
+    # that 2.5 us cycle has the right order but not the clock's length, so the first good cycle starts at 3 us
+    macro_table(tmp_path / "w.txt", vo_inside_from=0)
+    table = read_table(tmp_path / "w.txt")
+    time = table["time"]
+    table["p1"] = np.maximum(table["p1"], VDD * ((time >= 0.5e-6) & (time < 2.90e-6)))
+    table["p2"] = np.maximum(table["p2"], VDD * ((time >= 2.92e-6) & (time < 2.94e-6)))
+    table["p3"] = np.maximum(table["p3"], VDD * ((time >= 2.96e-6) & (time < 2.98e-6)))
+    index, starts = startup.first_valid_cycle(table)
+    assert starts[index] > 2.99e-6

@@ -30,9 +30,9 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +3.4 and +1.9 mV at ff_hot, +2.0 and -0.4 mV at tt | `settle` on the phase generator | the up step is 0.28 % over at ff_hot |
 | Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -1.76 mV at ss_cold, -1.11 mV at tt | `settle` (`wrap_even_mv`) on the phase generator | missed at every corner |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot, 46.5 at ff_hot | `noise` (across the departing capacitor), four corners | missed at ff_hot |
-| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.73 mV worst of five samples at tt on ideal phases; on the phase generator one of two samples stopped | `offset`, five and then two samples at tt | open: 'timestep too small' at node vcm |
-| Offset before trim | reported | 6.5 mV worst of five samples at tt, ideal phases | `offset`, as above | reported |
-| Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot (reltol 1e-3) | `startup` | open: ss_cold has not finished within its limit |
+| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.97 and 1.26 mV, two of three samples at tt on the phase generator | `offset --samples 3` at tt | open: the third sample stopped with 'timestep too small' at node vcm |
+| Offset before trim | reported | 3.8 and 5.7 mV, the same two samples | `offset`, as above | reported |
+| Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot | `startup`, reltol 1e-3 with KLU | open: ss_cold stopped with 'timestep too small' at 0.22 us |
 | Ramp error, every corner | ≤ 1.5 LSB | none: the run stops at its 60-minute limit | `ramp` | open |
 | Flash reading against the taps below VO (budget) | within one unit | exact in every cycle, VO kicked 3.9 mV at most | `make convert CYCLES=4`, `flash_reading.py` | shown at tt only |
 | Sine error, tt | ≤ 1.5 LSB | 0.61 LSB over the 4 outputs of a 4-cycle run; the 128-cycle run stops at its limit | `make convert CYCLES=4`, reltol 1e-3 | open |
@@ -41,10 +41,13 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
 
-Block figures from the design benches (no row): switch on-resistance 0.70 to 2.85 kOhm over 0.9 to 2.1 V at every
-corner (`tgate`); phase gaps 6.1 ns at ff and -40 C to 9.9 ns at ss_hot, shortest phase 153.3 ns at ss_hot, start-up
-in one cycle (`phasegen`); wrap decision at 1 mV 3.9 ns at tt and 6.2 ns at ss_hot, inside each corner's gap with
-1.97 ns to spare at ff_hot (`startup` at reltol 1e-3); level shifter fall delay 1.3 ns at ss_cold (`levelshift`).
+Block figures from the design benches (no row, schematic): switch on-resistance 0.70 to 2.85 kOhm over 0.9 to 2.1 V
+at every corner (`tgate`); shortest gap 7.7 ns at tt, 9.6 ns at ss_hot and 9.2 ns at ss_cold, shortest phase
+152.4 ns at ss_hot, STW rising 1.67 to 2.24 ns after P2's switches open and STF ending 2.43 to 3.39 ns after P1's
+(`phasegen` at tt, ss_hot and ss_cold; at ff_hot it found no rising edge of the UP enable and printed nothing);
+wrap comparator thresholds in the circuit within 2.3 mV of VRP and VRN at ss_hot, ss_cold and ff_hot
+(`wrap_threshold`; tt stopped with 'timestep too small'); wrap decision at 1 mV 3.96 ns at tt and 6.17 ns at
+ss_hot, 3.56 ns before P3 at ff_hot (`startup`); level shifter fall delay 1.3 ns at ss_cold (`levelshift`).
 
 ## Running it
 
@@ -74,20 +77,35 @@ line `SIGNOFF PASS` is a sign-off. While open items stand in `signoff/pending`, 
 
 ## CPU time of the benches
 
-Each run uses one core. The times are wall-clock seconds of single runs on this machine, read from the run logs of
-`signoff sim` (start of the command to the end of the log), with other runs beside them.
+Each run uses one core. The largest deck is the whole macro (`convert` and `ramp`). Its devices, counted by
+`scripts/devices.tcl` from the netlists: phase generator 164, integrator 255 (OTA, switches, wrap comparators and
+their gating), flash 625 (ladder, bias and 31 units of a preamplifier and a latch, 20 devices each), CLKD level
+shifter 4, in all 1,048 transistors. Its cost, from `make convert CYCLES=4` at tt (13 clocked cycles, 6.5 us),
+read from ngspice's own counters in the run log (schematic):
+
+| Settings of the convert deck | CPU-s | Time points | Newton iterations | CPU-s a cycle | Outcome |
+|---|---|---|---|---|---|
+| reltol 1e-4, default solver, trtol 1 (before) | 1,642 | 38,014 | not read | 126 | ran through, err 0.49 LSB |
+| reltol 1e-3, default solver, trtol 1 | 513 | 19,414 | 72,116 | 39 | ran through, err 0.61 LSB |
+| reltol 1e-3, KLU, trtol 1 | 447 | 19,458 | 72,853 | 34 | ran through, err 0.61 LSB |
+| reltol 2e-3, KLU, trtol 1 | 305 | 15,016 | 61,314 | 23.5 | ran through, err 0.61 LSB |
+| reltol 2e-3, KLU, trtol 7, chgtol 1e-16 | 307 | 15,040 | not read | 23.6 | ran through, err 0.60 LSB |
+| reltol 3e-3 or 5e-3, KLU, trtol 1 | | | | | stopped at 0.88 and 1.05 us |
+| reltol 1e-3, KLU, trtol 2, 3 or 7 | | | | | stopped at 1.22 to 2.14 us |
+
+A 128-cycle run is 137 cycles (68.5 us) with its start. At 23.5 CPU-s a cycle it needs about 54 CPU-minutes, over
+the 25 that the plan allows; and 128-cycle converts at tt stopped with 'timestep too small' at 11.1 us (reltol
+1e-3, KLU, trtol 1) and 6.6 us (reltol 2e-3). The stops are NaN solutions that every retried step keeps (see
+`doc/failures.rst`).
+
+Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
 | Bench | Time of one run | Runs in a sign-off |
 |---|---|---|
 | `ota_ac` | 21 to 32 s | 4, and 4 more for the planted fault |
 | `settle` | 18 to 21 s | 4 |
 | `noise` | 2 to 4 s | 4 |
-| `offset` | 45 to 47 s (ten transient runs of one cycle each) | 360 |
-| `startup` (8 us of the macro) | about 10 minutes at reltol 1e-3 (tt, ss_hot, ff_hot); over 28 minutes at the configured 1e-4 (ss_cold) | 4 |
-| `convert`, `ramp` (68.5 us of the macro) | stopped at the 60-minute limit; about 41 s a cycle at reltol 1e-3, measured over 17.5 us | 1 and 4 |
+| `offset` | about 320 CPU-s a sample (964 CPU-s for three samples at tt, 5.6 minutes side by side; a search and nine held points each) | 10 samples at 3 corners, about 160 CPU-minutes |
+| `startup` (8 us of the macro, reltol 1e-3, KLU) | 650 to 684 s at tt, ss_hot and ff_hot; ss_cold stopped at 0.22 us | 4 |
 | `phasegen` | 83 s | none, design bench |
 
-A whole `bash .ci/run` on a clean clone took 89 minutes on 8 cores here, of which the specification rows took 5,308 s;
-the planted fault took 39 s. The whole-macro runs are the heaviest by far: about 1,300 transistors (1,443 when the 41 s a cycle was measured,
-before the level shifter was simplified) at about 1,200 time points a cycle, because ngspice lowers trtol to 1 once
-an XSPICE device is in the circuit (see `doc/failures.rst`).
