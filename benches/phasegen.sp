@@ -20,8 +20,11 @@ Bvrn vrn_source 0 v = v(vdda) / 2 - 0.6
 Rvrn vrn_source vrn 20
 Cvrn vrn 0 50p
 
-* pre-wrap output 1 mV beyond VRP, 1 mV beyond VRN, then at VCM
-.param overdrive=1m
+* pre-wrap output 6 mV beyond VRP, 6 mV beyond VRN, then at VCM
+* 1 mV beyond the 5 mV within which the comparators' threshold in the circuit may lie (wrap_threshold), so that
+* every enable gets its turn at every corner: at 1 mV the UP enable never rose at ff_hot, where that threshold
+* sits 1.2 mV above VRP. The decision time at 1 mV is the start-up bench's.
+.param overdrive=6m
 * The steps fall 40 ns after a clock edge, never between a strobe and its
 * decision, whichever slot that edge starts.
 Vpattern pattern 0 pwl(0 0 60n 0 62n {0.6+overdrive} 560n {0.6+overdrive} 562n {-0.6-overdrive} 1060n {-0.6-overdrive} 1062n 0 1560n 0
@@ -207,7 +210,7 @@ foreach enable wup wdn wno
   end
 end
 
-* time each comparator's decision at 1 mV against the P3 rise of its cycle
+* time each comparator's decision at this overdrive against the P3 rise of its cycle
 let decision_lead = 1
 let decision_time = 0
 foreach output xwrap.up xwrap.dn

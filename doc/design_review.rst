@@ -132,9 +132,9 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
      - STW strobes after P2 opens and resets after the wrap enables fall; the block benches take their phases from the
        phase generator (``benches/core_clock.inc``), and the ideal phase file is gone.
      - The phasegen bench prints each strobe and reset margin against the switch edge that it follows (schematic):
-       ``stw_rise_margin_ns`` 1.67, 2.24 and 1.94 and ``stf_fall_margin_ns`` 2.43, 3.39 and 2.82 at tt, ss_hot and
-       ss_cold. At ff_hot the bench found no rising edge of the UP enable and printed no figures, so the row stays
-       in the pending list (``phasegen_ff_hot``).
+       ``stw_rise_margin_ns`` 1.67, 2.24, 1.94 and 1.48 and ``stf_fall_margin_ns`` 2.43, 3.39, 2.82 and 2.21 at tt,
+       ss_hot, ss_cold and ff_hot, all over 1 ns (ff_hot and tt with the wrap pattern 6 mV beyond the references,
+       ss_hot and ss_cold at 1 mV, which gives the same edges).
    * - 10
      - The noise bench read 2 VX - VCM - VO, which charge conservation holds nearly constant, and missed the OTA
        noise that C1 and C3D carry away.

@@ -218,3 +218,9 @@ Start-up read from a long first cycle
    decision after settling repeated the one that they took during the supply ramp, so their outputs had no edge
    to time. A cycle now counts only at the clock's own length (within 5 %), and decisions are timed from the
    second strobe after settling on. Two tests cover them, and each fails without its fix.
+
+Phase generator bench at ff_hot
+   The bench drove the pre-wrap output 1 mV beyond VRP and VRN, so that each wrap enable would get its turn. At
+   ff_hot the UP comparator's threshold in the circuit sits 1.2 mV above VRP, so the UP enable never rose and the
+   bench printed nothing. It now drives 6 mV beyond, 1 mV past the 5 mV that the threshold may lie from the
+   reference; the decision time at 1 mV stays with the start-up bench.

@@ -43,8 +43,8 @@ lists every open row with its reason, and `doc/failures.rst` the design failures
 
 Block figures from the design benches (no row, schematic): switch on-resistance 0.70 to 2.85 kOhm over 0.9 to 2.1 V
 at every corner (`tgate`); shortest gap 7.7 ns at tt, 9.6 ns at ss_hot and 9.2 ns at ss_cold, shortest phase
-152.4 ns at ss_hot, STW rising 1.67 to 2.24 ns after P2's switches open and STF ending 2.43 to 3.39 ns after P1's
-(`phasegen` at tt, ss_hot and ss_cold; at ff_hot it found no rising edge of the UP enable and printed nothing);
+152.4 ns at ss_hot, STW rising 1.48 to 2.24 ns after P2's switches open and STF ending 2.21 to 3.39 ns after P1's
+(`phasegen` at the four corners; ff_hot 6.4 ns shortest gap);
 wrap comparator thresholds in the circuit within 2.3 mV of VRP and VRN at ss_hot, ss_cold and ff_hot
 (`wrap_threshold`; tt stopped with 'timestep too small'); wrap decision at 1 mV 3.96 ns at tt and 6.17 ns at
 ss_hot, 3.56 ns before P3 at ff_hot (`startup`); level shifter fall delay 1.3 ns at ss_cold (`levelshift`).
