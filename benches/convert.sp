@@ -17,7 +17,9 @@ RSRC vin_src vin 500
 .save v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(ovr)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .save v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
-.option reltol=1e-3
+* reltol 2e-3 with KLU: 23.5 CPU-s a cycle against 126 at the configuration's 1e-4; over a 4-cycle convert at tt
+* VO before each flash strobe moved by 0.03 mV at most from reltol 1e-3, and y did not change
+.option reltol=2e-3 klu
 .csparam tstop={t0+cycles*500n+1.25u}
 .csparam half={vddd/2}
 
