@@ -184,13 +184,14 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
        tap-dependent pattern.
      - medium
      - No sampling switches: the units' preamplifiers read VO and the taps continuously.
-     - The flash bench prints the thresholds against their taps (error at most 0.21 mV, helper runs of the flash
-       bench, schematic, not re-run on main).
+     - The flash bench prints the thresholds against their taps (``thr_err_mv`` 0.19 at tt and 0.21 at ff_hot,
+       schematic).
    * - 17
      - Inputs floating on sampling capacitors scale the offset behind the input pair, and large ones load VO.
      - medium
      - The preamplifier replaces sampling; VO sees 1.18 pF in reset and 1.21 pF strobed.
-     - The flash bench's offset over 24 seeds (2.3 mV sigma); flash_cin; ota_ac with the real flash in P1 (in reset,
+     - The flash_unit bench's offset over 24 seeds at tt (2.27 mV sigma for the PMOS-input unit, 2.30 for the
+       NMOS-input one); flash_cin; ota_ac with the real flash in P1 (in reset,
        because the strobed operating point does not converge) and a 1.5 pF stand-in (62.4 degrees worst).
    * - 18
      - Sampling both inputs of 31 units would add about 124 transistors to a run that must shrink.

@@ -33,10 +33,10 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.97 and 1.26 mV, two of three samples at tt on the phase generator | `offset --samples 3` at tt | open: the third sample stopped with 'timestep too small' at node vcm |
 | Offset before trim | reported | 3.8 and 5.7 mV, the same two samples | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot | `startup`, reltol 1e-3 with KLU | open: ss_cold stopped with 'timestep too small' at 0.22 us |
-| Ramp error, every corner | ≤ 1.5 LSB | none: the run stops at its 60-minute limit | `ramp` | open |
+| Ramp error, every corner | ≤ 1.5 LSB | none: whole-macro runs stop with 'timestep too small' before 128 cycles | `ramp` | open |
 | Flash reading against the taps below VO (budget) | within one unit | exact in every cycle, VO kicked 3.9 mV at most | `make convert CYCLES=4`, `flash_reading.py` | shown at tt only |
-| Sine error, tt | ≤ 1.5 LSB | 0.61 LSB over the 4 outputs of a 4-cycle run; the 128-cycle run stops at its limit | `make convert CYCLES=4`, reltol 1e-3 | open |
-| Analog supply current, tt | ≤ 1.1 mA | 0.608 mA over 4 cycles | `make convert CYCLES=4`, reltol 1e-3 | measured on 4 cycles only |
+| Sine error, tt | ≤ 1.5 LSB | 0.60 to 0.61 LSB over the 4 outputs of 4-cycle runs (reltol 1e-3 and 2e-3); 128-cycle runs stopped with 'timestep too small' at 6.6 to 11.6 us | `make convert CYCLES=4` | open |
+| Analog supply current, tt | ≤ 1.1 mA | 0.608 mA over 4 cycles | `make convert CYCLES=4` | measured on 4 cycles only |
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
@@ -56,7 +56,7 @@ test command. After that, two commands serve:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. Today the 128-cycle run needs longer than its 60-minute limit and stops without figures; `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
+| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. Today the 128-cycle run stops with 'timestep too small' after 6 to 12 us (see `doc/failures.rst`) and prints no figures; `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
 | `make check` | Builds the logic from source, runs the project's tests (closing with a line `N passed, N failed`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. |
 
 The sign-off needs `signoff`, the project's sign-off tool, which this kind of machine has on its PATH. Only its last
