@@ -30,10 +30,10 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +3.4 and +1.9 mV at ff_hot, +2.0 and -0.4 mV at tt | `settle` on the phase generator | the up step is 0.28 % over at ff_hot |
 | Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -1.76 mV at ss_cold, -1.11 mV at tt | `settle` (`wrap_even_mv`) on the phase generator | missed at every corner |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot, 46.5 at ff_hot | `noise` (across the departing capacitor), four corners | missed at ff_hot |
-| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.97 and 1.26 mV, two of three samples at tt on the phase generator | `offset --samples 3` at tt | open: the third sample stopped with 'timestep too small' at node vcm |
-| Offset before trim | reported | 3.8 and 5.7 mV, the same two samples | `offset`, as above | reported |
+| Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 to 1.42 mV over the 10 samples that finished (3 at tt, 6 at ss_hot, 1 at ff_hot) | `offset`, 10 samples at tt, ss_hot and ff_hot in the whole CI run | open: 20 of 30 samples stopped with 'timestep too small' |
+| Offset before trim | reported | 11.5 mV worst of the same 10 samples | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot | `startup`, reltol 1e-3 with KLU | open: ss_cold stopped with 'timestep too small' at 0.22 us |
-| Ramp error, every corner | ≤ 1.5 LSB | none: whole-macro runs stop with 'timestep too small' before 128 cycles | `ramp` | open |
+| Ramp error, every corner | ≤ 1.5 LSB | none: stopped with 'timestep too small' at 3.1, 9.1 and 7.7 us at tt, ss_cold and ff_hot; ss_hot reached the 60-minute limit | `ramp` in the whole CI run | open |
 | Flash reading against the taps below VO (budget) | within one unit | exact in every cycle, VO kicked 3.9 mV at most | `make convert CYCLES=4`, `flash_reading.py` | shown at tt only |
 | Sine error, tt | ≤ 1.5 LSB | 0.60 to 0.61 LSB over the 4 outputs of 4-cycle runs (reltol 1e-3 and 2e-3); 128-cycle runs stopped with 'timestep too small' at 6.6 to 11.6 us | `make convert CYCLES=4` | open |
 | Analog supply current, tt | ≤ 1.1 mA | 0.608 mA over 4 cycles | `make convert CYCLES=4` | measured on 4 cycles only |
@@ -109,3 +109,5 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `startup` (8 us of the macro, reltol 1e-3, KLU) | 650 to 684 s at tt, ss_hot and ff_hot; ss_cold stopped at 0.22 us | 4 |
 | `phasegen` | 83 s | none, design bench |
 
+A whole `bash .ci/run` on a clean clone with an empty HOME took 60 minutes 46 s on 8 cores here (277 CPU-minutes),
+ending `SIGNOFF OPEN`; the ramp at ss_hot set its length by running into its 60-minute limit.
