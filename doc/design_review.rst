@@ -134,7 +134,7 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
      - The phasegen bench prints each strobe and reset margin against the switch edge that it follows (schematic):
        ``stw_rise_margin_ns`` 1.67, 2.24, 1.94 and 1.48 and ``stf_fall_margin_ns`` 2.43, 3.39, 2.82 and 2.21 at tt,
        ss_hot, ss_cold and ff_hot, all over 1 ns (ff_hot and tt with the wrap pattern 6 mV beyond the references,
-       ss_hot and ss_cold at 1 mV, which gives the same edges).
+       ss_hot and ss_cold at 1 mV; at tt both drives gave the same margins to the picosecond).
    * - 10
      - The noise bench read 2 VX - VCM - VO, which charge conservation holds nearly constant, and missed the OTA
        noise that C1 and C3D carry away.
@@ -159,8 +159,9 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
    * - 13
      - The whole macro cost about 79 CPU-s a cycle, so no 128-cycle row finished and CI took 89 minutes.
      - high
-     - Fewer flash devices (20 a unit against 28, and no separate level shifters), reltol 1e-3, KLU, trtol above 1
-       once the stops at the clock edges are cured. The CPU table in the README holds the measured cost.
+     - Fewer flash devices (20 a unit against 28, and no separate level shifters), reltol 2e-3 and KLU in the macro
+       decks (23.5 CPU-s a cycle at tt). trtol stays at 1: above it the runs stop sooner with NaN solutions, and at
+       1 they still stop before 128 cycles (design failures), so the row is not closed.
      - The README's CPU table, from runs of the convert deck at tt with its cycle count set by ``make convert
        CYCLES=N``.
    * - 14
