@@ -9,8 +9,8 @@
 * -1 dBFS at 15.625 kHz from t0, one whole period in 128 cycles
 .param t0=3.25u
 .param amplitude=0.50134
-VINDC vin_mid 0 pwl(0 0 {tramp} {vdd/2})
-VINAC vin_src vin_mid sin(0 {amplitude} 15.625k {t0})
+VINDC vin_mid 0 pwl({-tshift} 0 {tramp-tshift} {vdd/2})
+VINAC vin_src vin_mid sin(0 {amplitude} 15.625k {t0-tshift})
 RSRC vin_src vin 500
 
 .save v(vin) v(vcm) v(vrp) v(vrn) v(xdut.p1e) v(xdut.p2) v(xdut.stf) v(xdut.vo) v(clkd) i(vdda)
@@ -21,10 +21,19 @@ RSRC vin_src vin 500
 * VO before each flash strobe moved by 0.03 mV at most from reltol 1e-3, and y did not change
 .option reltol=2e-3 klu
 .csparam tstop={t0+cycles*500n+1.25u}
+.csparam tseg={min(t0+cycles*500n+1.25u-tshift, lseg)}
+.csparam restart={restart}
 .csparam half={vddd/2}
 
 .control
-tran 5n $&tstop uic
+echo segment_plan $&tseg $&tstop
+if $&restart
+  tran 5n $&tseg
+else
+  tran 5n $&tseg uic
+end
+set filetype=binary
+write state.raw
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
 let stf = v(xdut.stf)

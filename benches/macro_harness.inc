@@ -1,13 +1,18 @@
 * macro harness
 
+* A long run goes in segments (scripts/long_run.py): each restarts at tshift from the node voltages
+* that an earlier segment held there, runs for lseg at most, and every source is shifted by tshift.
+* The defaults run the deck whole from 0 V.
+.param tshift=0 lseg=1 restart=0
+
 * supplies and references ramp up together from 0 V
 .param tramp=0.5u
-VDDA vdda 0 pwl(0 0 {tramp} {vdd})
-VDDD vddd 0 pwl(0 0 {tramp} {vddd})
-VBENCH vbench 0 pwl(0 0 {tramp} {vdd})
-VCMS vcm_src 0 pwl(0 0 {tramp} {vdd/2})
-VRPS vrp_src 0 pwl(0 0 {tramp} {vdd/2+0.6})
-VRNS vrn_src 0 pwl(0 0 {tramp} {vdd/2-0.6})
+VDDA vdda 0 pwl({-tshift} 0 {tramp-tshift} {vdd})
+VDDD vddd 0 pwl({-tshift} 0 {tramp-tshift} {vddd})
+VBENCH vbench 0 pwl({-tshift} 0 {tramp-tshift} {vdd})
+VCMS vcm_src 0 pwl({-tshift} 0 {tramp-tshift} {vdd/2})
+VRPS vrp_src 0 pwl({-tshift} 0 {tramp-tshift} {vdd/2+0.6})
+VRNS vrn_src 0 pwl({-tshift} 0 {tramp-tshift} {vdd/2-0.6})
 
 * reference and common-mode buffers, 20 Ohm out with local decoupling
 * The common-mode buffer has 2 Ohm: with 20 Ohm, runs stopped with 'timestep too small' at node vcm.
@@ -22,7 +27,7 @@ CRN vrn 0 50p
 IBIAS vbench ibias 10u
 
 * 6 MHz clock with 2 ns edges through 50 Ohm
-VCLK clk_src 0 pulse(0 {vdd} 0.8u 2n 2n 81.33n 166.667n)
+VCLK clk_src 0 pulse(0 {vdd} {0.8u-tshift} 2n 2n 81.33n 166.667n)
 RCLK clk_src clk 50
 
 * trim code 32
@@ -72,8 +77,8 @@ CL29 t29 0 5f
 CL30 t30 0 5f
 CLD clkd 0 5f
 
-* logic reset, released once the phases run
-VRST rst 0 pwl(0 0 2u 0 2.002u {vddd})
+* logic reset, released once the phases run; a segment that restarts later loads the logic's registers instead
+VRST rst 0 pwl({-tshift} 0 {2u-tshift} 0 {2.002u-tshift} {vddd})
 
 * logic
 .include $ROOT/benches/logic_cosim.inc

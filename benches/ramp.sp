@@ -8,7 +8,7 @@
 * ramp from t0 over 128 cycles
 .param t0=3.25u
 .param cycles=128
-VINR vin_src 0 pwl(0 0 {tramp} {vdd/2-0.55} {t0} {vdd/2-0.55} {t0+64u} {vdd/2+0.55})
+VINR vin_src 0 pwl({-tshift} 0 {tramp-tshift} {vdd/2-0.55} {t0-tshift} {vdd/2-0.55} {t0+64u-tshift} {vdd/2+0.55})
 RSRC vin_src vin 500
 
 .save v(vin) v(vcm) v(vrp) v(vrn) v(xdut.p1e) v(xdut.p2) v(xdut.stf) v(xdut.vo) v(clkd) i(vdda)
@@ -19,10 +19,19 @@ RSRC vin_src vin 500
 * VO before each flash strobe moved by 0.03 mV at most from reltol 1e-3, and y did not change
 .option reltol=2e-3 klu
 .csparam tstop={t0+cycles*500n+1.25u}
+.csparam tseg={min(t0+cycles*500n+1.25u-tshift, lseg)}
+.csparam restart={restart}
 .csparam half={vddd/2}
 
 .control
-tran 5n $&tstop uic
+echo segment_plan $&tseg $&tstop
+if $&restart
+  tran 5n $&tseg
+else
+  tran 5n $&tseg uic
+end
+set filetype=binary
+write state.raw
 let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
 let stf = v(xdut.stf)

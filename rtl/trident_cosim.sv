@@ -6,7 +6,7 @@
 module trident_cosim (
     input  logic        rst_n,
     input  logic [31:0] din,
-    output logic [6:0]  dout
+    output logic [11:0] dout
 );
 
     logic [4:0]        ones;
@@ -29,6 +29,16 @@ module trident_cosim (
         .ovr   (ovr)
     );
 
-    assign dout = {ovr, y};
+    // The differentiator's last count goes out too, so that a run restarted from saved node
+    // voltages can load the registers as they stood (scripts/long_run.py)
+    assign dout = {diff.code_last, ovr, y};
+
+    // Registers of a restarted run, given as +code_last=N +y=N +ovr=N, loaded at time 0 before the first CLKD edge
+    initial begin : restart
+        int value;
+        if ($value$plusargs("code_last=%d", value)) diff.code_last = value[4:0];
+        if ($value$plusargs("y=%d", value)) diff.y = value[5:0];
+        if ($value$plusargs("ovr=%d", value)) diff.ovr = value[0];
+    end
 
 endmodule

@@ -56,7 +56,7 @@ test command. After that, two commands serve:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. Today the 128-cycle run stops with 'timestep too small' after 6 to 12 us (see `doc/failures.rst`) and prints no figures; `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
+| `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb` and `idda_ma`. The run goes in segments that restart from saved node voltages wherever ngspice stops with 'timestep too small' (`scripts/long_run.py`, see `doc/failures.rst`); its log lists every segment. `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
 | `make check` | Builds the logic from source, runs the project's tests (closing with a line `N passed, N failed`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. |
 
 The sign-off needs `signoff`, the project's sign-off tool, which this kind of machine has on its PATH. Only its last
@@ -70,7 +70,7 @@ line `SIGNOFF PASS` is a sign-off. While open items stand in `signoff/pending`, 
 | `cells/` | One SPICE subcircuit a block: `ota`, `strongarm`, `strongarm_p`, `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
 | `rtl/` | SystemVerilog: ones count, modulo differentiator and the wrapper that the transistor runs load |
 | `benches/` | ngspice decks of the specification's rows and of the blocks |
-| `scripts/` | Measurements read from the runs: conversion error, supply current, start-up, noise estimate, and the trim search |
+| `scripts/` | Measurements read from the runs: conversion error, supply current, start-up, noise estimate, and the trim search; the segmented long run of the whole macro |
 | `signoff/` | The configuration, the specification's locked limits and the list of open items |
 | `tests/` | Tests of the measurement scripts and of the logic; planted faults in `tests/faults/` |
 | `doc/` | The design review table and the design failures met so far |
