@@ -213,21 +213,26 @@ Stops with 'timestep too small' are NaN solutions
    not taken into the design.
 
 Long runs in segments
-   The stops come back at the same few events of the cycle. Of the stops in a 128-cycle convert at tt (reltol 2e-3
-   with KLU), most lie 7.8 ns after the clock edge that ends slot 3 and 11.4 ns after the one that ends slot 2, as
-   P1 and P3 are about to start, with only the phase generator's wait ramp and its inverter (wait1_r and ready1, or
-   wait3_r and ready3) moving in the last 3 ns, at steps of 0.9 to 1.4 ns; a run restarted from the same voltages
-   stops at the same time, and a change anywhere in the deck (a source with extra corners 70 ns before a stop)
-   moves the stop. The 128-cycle decks therefore run in segments (scripts/long_run.py): where a segment stops, the
-   next restarts at the last quiet instant with CLKD low, from the voltages that every circuit node held there (.ic
-   with an operating point, which solves the transistors' inner nodes again), with every source shifted in time and
-   the logic's registers loaded as they stood. In the overlap of a stopped segment and its restart, VO agreed
-   within 0.007 mV wherever it moved less than 0.01 mV/ns (0.1 mV/ns: 0.011 mV), in two restarts at 8.26 and 12.09
-   us. A segment that stops again before its next quiet instant is run at reltol 1.7e-3, 2.5e-3 and 1e-3 in turn.
-   Tried for speed and not taken, each over its first 2 to 8 us: trtol 7 (stops every 0.1 to 0.4 us, slower
-   overall), trtol 2 (60 CPU-s a microsecond against 53), reltol 3e-3 (stopped at the same event from every
-   restart), a longest step of 20 ns (no faster), and both of the last two together (stopped at 1.05 us at every
-   tolerance).
+   The stops come back at a few events of the cycle. Of the stops in a 128-cycle convert at tt (reltol 2e-3 with
+   KLU), most lie 7.8 ns after the clock edge that ends slot 3 and 11.4 ns after the one that ends slot 2, as P1
+   and P3 are about to start, with only the phase generator's wait ramp and its inverter (wait1_r and ready1, or
+   wait3_r and ready3) moving in the last 3 ns, at steps of 0.9 to 1.4 ns. A segment restarted shortly before a
+   stop often stops at the same event again, and a change anywhere in the deck (a source with extra corners 70 ns
+   before a stop) moves the stop.
+
+   The 128-cycle decks therefore run in segments (scripts/long_run.py): where a segment stops, the next restarts at
+   the last quiet instant with CLKD low, from the voltages that every circuit node held there (.ic with an
+   operating point, which solves the transistors' inner nodes again), with every source shifted in time and the
+   logic's registers loaded as they stood. In the overlap of a stopped segment and its restart, VO agreed within
+   0.007 mV wherever it moved less than 0.01 mV/ns, in two restarts at 8.26 and 12.09 us. A segment that stops
+   again before its next restart instant is run at reltol 1.7e-3, 2.5e-3 and 1e-3 in turn, then from up to two
+   earlier restart instants. One whole 128-cycle convert at tt took 23 segments with 21 stops and 70 CPU-minutes
+   (README).
+
+   Tried for speed and not taken, each over its first 2 to 8 us (README): trtol 7 and 2, a longest step of 20 ns,
+   abstol 1e-10, vntol 1e-5, and chgtol 1e-13 and 1e-12. None was faster by more than a few percent; trtol 7 and
+   the larger chgtol stopped every 0.05 to 0.5 us, and chgtol 1e-12 stopped before its next restart instant at
+   every tolerance.
 
 Start-up read from a long first cycle
    At reltol 1e-3 with KLU the start-up post at tt counted the P1 that rises with the supply, before the clock runs,

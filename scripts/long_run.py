@@ -8,8 +8,8 @@ devices' inner nodes are solved again), with every source shifted in time by tsh
 Icarus restarts with it and loads its registers as they stood (the differentiator's last count, y
 and ovr, which the co-simulation drives onto nodes cl, y and ovr), so each segment's data are taken
 from 5 ns after its restart on. A restart lies at a quiet instant with CLKD low, so that the logic sees no
-clock edge as it starts. A segment that stops before its next quiet instant is run again at other
-tolerances, and the run fails when none of them gets past.
+clock edge as it starts. A segment that stops before its next restart instant is run again at other
+tolerances, then from up to two earlier restart instants, and the run fails when none of them gets past.
 
 The deck reads tshift, lseg and restart (defaults for a run by hand), prints 'segment_plan TSEG
 TSTOP' before its tran, writes its saved vectors to state.raw in binary and its tables with wrdata. The merged tables land in $SIGNOFF_DIR
@@ -233,67 +233,87 @@ def run(arguments):
     nodes = segments.node_names()
     saves = "\n".join(".save " + " ".join(nodes[at:at + 8]) for at in range(0, len(nodes), 8))
 
-    pieces = {table: [] for table in args.tables}
-    headers = {}
-    shift, ics, logic, index, stops = 0.0, "", None, 0, 0
-    while True:
-        ended = None
-        for attempt, option in enumerate([None] + RETRIES):
-            name = f"seg{index:02d}" + (f"_{attempt}" if attempt else "")
-            extra = f".param tshift={shift:.15g}\n.param lseg={args.length:.15g}\n.param restart={1 if index else 0}\n"
-            extra += saves + "\n" + ics + "\n" + (f".option {args.options}\n" if args.options else "")
-            extra += f".option {option}\n" if option else ""
-            place, log = segments.run(name, extra, logic)
-            tseg, tstop = plan(log)
-            if log_errors(log):
-                raise LongRunError(f"{name} printed: {log_errors(log)[0]}; see {place}/run.log")
+    def attempt(name, shift, ics, logic, option):
+        """Run one segment from 'shift'; None where it wrote no output, else a Segment record."""
+        extra = f".param tshift={shift:.15g}\n.param lseg={args.length:.15g}\n.param restart={1 if shift else 0}\n"
+        extra += saves + "\n" + ics + "\n" + (f".option {args.options}\n" if args.options else "")
+        extra += f".option {option}\n" if option else ""
+        place, log = segments.run(name, extra, logic)
+        tseg, tstop = plan(log)
+        if log_errors(log):
+            raise LongRunError(f"{name} printed: {log_errors(log)[0]}; see {place}/run.log")
+        try:
+            raw_names, state = read_raw(os.path.join(place, "state.raw"))
+            tables = {table: read_table(os.path.join(place, table), shift) for table in args.tables}
+        except LongRunError as error:
+            print(f"{name}: no output ({error})", flush=True)
+            return None
+        times = state[:, 0] + shift
+        # ngspice passes TSEG to tran with six digits, so an end within 1 ns counts
+        finished = times[-1] - shift >= tseg - 1e-9
+        cause = "ran to its end" if finished else \
+            "stopped with 'timestep too small'" if "timestep too small" in log.lower() else "stopped"
+        print(f"{name}: {shift * 1e6:.4f} to {times[-1] * 1e6:.4f} us, {cause}"
+              f"{', with ' + option if option else ''}; {segments.cpu:.0f} CPU-s so far", flush=True)
+        clkd = state[:, raw_names.index("v(clkd)")]
+        return {"names": raw_names, "state": state, "times": times, "tables": tables, "shift": shift,
+                "finished": finished, "last": finished and times[-1] >= tstop - 1e-9,
+                "low": clkd < (clkd.max() + clkd.min()) / 2}
+
+    def restarts(segment):
+        """Restart instants in a segment, latest first: quiet instants with CLKD low, 10 ns or more before its
+        last good time, and after its own restart."""
+        latest = segment["times"][-1] - 10e-9
+        while True:
             try:
-                raw_names, state = read_raw(os.path.join(place, "state.raw"))
-                tables = {table: read_table(os.path.join(place, table), shift) for table in args.tables}
-            except LongRunError as error:
-                print(f"{name}: no output ({error})", flush=True)
-                continue
-            times = state[:, 0] + shift
-            end = times[-1]
-            finished = times[-1] - shift >= tseg * (1 - 1e-9)
-            last = finished and end >= tstop * (1 - 1e-9)
-            cause = "ran to its end" if finished else \
-                "stopped with 'timestep too small'" if "timestep too small" in log.lower() else "stopped"
-            print(f"{name}: {shift * 1e6:.4f} to {end * 1e6:.4f} us, {cause}"
-                  f"{', with ' + option if option else ''}; {segments.cpu:.0f} CPU-s so far", flush=True)
-            if last:
-                ended = (raw_names, state, tables, finished, None)
-                break
-            # The next restart: the last quiet instant with CLKD low, 10 ns or more before the last good time
-            clkd = state[:, raw_names.index("v(clkd)")]
-            try:
-                at = quiet_instant(times, end - 10e-9, clkd < (clkd.max() + clkd.min()) / 2)
+                at = quiet_instant(segment["times"], latest, segment["low"])
             except LongRunError:
-                at = None
-            # Progress: a later quiet instant than the restart's own
-            if at is not None and times[at] > shift + CLOCK_PERIOD / 2:
-                ended = (raw_names, state, tables, finished, at)
+                return
+            if segment["times"][at] <= segment["shift"] + CLOCK_PERIOD / 2:
+                return
+            yield at
+            latest = segment["times"][at] - CLOCK_PERIOD / 2
+
+    current = attempt("seg00", 0.0, "", None, None)
+    if current is None:
+        raise LongRunError("the first segment wrote no output")
+    pieces = {table: [] for table in args.tables}
+    index, stops = 0, 0
+    while not current["last"]:
+        stops += not current["finished"]
+        index += 1
+        found = None
+        # From the latest restart instant at each tolerance in turn, then from up to two earlier instants
+        for back, at in enumerate(restarts(current)):
+            if back > 2:
                 break
-        if ended is None:
-            raise LongRunError(f"segment {index} from {shift * 1e6:.4f} us stopped before its next quiet instant "
-                               "at every tolerance")
-        raw_names, state, tables, finished, at = ended
-        stops += not finished
-        cut = np.inf if at is None else state[at, 0] + shift + SEAM_DELAY
-        for table, (head, rows) in tables.items():
-            headers[table] = head
-            pieces[table].append((rows, shift + SEAM_DELAY if index else 0.0, cut))
-        if at is None:
-            break
-        columns = [raw_names.index(node) for node in nodes]
-        ics = ic_lines(nodes, state[at, columns])
-        logic = logic_state(raw_names, state[at])
-        shift, index = state[at, 0] + shift, index + 1
+            shift = current["times"][at]
+            columns = [current["names"].index(node) for node in nodes]
+            ics = ic_lines(nodes, current["state"][at, columns])
+            logic = logic_state(current["names"], current["state"][at])
+            for number, option in enumerate([None] + RETRIES):
+                name = f"seg{index:02d}" + (f"_{back * len(RETRIES) + number}" if back or number else "")
+                segment = attempt(name, shift, ics, logic, option)
+                if segment is not None and (segment["last"] or next(restarts(segment), None) is not None):
+                    found = segment
+                    break
+            if found:
+                break
+        if found is None:
+            raise LongRunError(f"segment {index} stopped before its next restart instant from every restart "
+                               f"instant and tolerance tried after {current['times'][-1] * 1e6:.4f} us")
+        start = current["shift"] + SEAM_DELAY if current["shift"] else 0.0
+        for table, (head, rows) in current["tables"].items():
+            pieces[table].append((head, rows, start, found["shift"] + SEAM_DELAY))
+        current = found
+    start = current["shift"] + SEAM_DELAY if current["shift"] else 0.0
+    for table, (head, rows) in current["tables"].items():
+        pieces[table].append((head, rows, start, np.inf))
 
     for table in args.tables:
-        merged = merge(pieces[table])
+        merged = merge([piece[1:] for piece in pieces[table]])
         with open(os.path.join(folder, table), "w") as stream:
-            stream.write(headers[table])
+            stream.write(pieces[table][0][0])
             np.savetxt(stream, merged, fmt="%.12e")
     print(f"long run: {index + 1} segments, {stops} stops recovered, {segments.cpu:.0f} CPU-s in ngspice and Icarus",
           flush=True)

@@ -33,10 +33,10 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 to 1.42 mV over the 10 samples that finished (3 at tt, 6 at ss_hot, 1 at ff_hot) | `offset`, 10 samples at tt, ss_hot and ff_hot in the whole CI run | open: 20 of 30 samples stopped with 'timestep too small' |
 | Offset before trim | reported | 11.5 mV worst of the same 10 samples | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot | `startup`, reltol 1e-3 with KLU | open: ss_cold stopped with 'timestep too small' at 0.22 us |
-| Ramp error, every corner | ≤ 1.5 LSB | none: stopped with 'timestep too small' at 3.1, 9.1 and 7.7 us at tt, ss_cold and ff_hot; ss_hot reached the 60-minute limit | `ramp` in the whole CI run | open |
-| Flash reading against the taps below VO (budget) | within one unit | exact in every cycle, VO kicked 3.9 mV at most | `make convert CYCLES=4`, `flash_reading.py` | shown at tt only |
-| Sine error, tt | ≤ 1.5 LSB | 0.60 to 0.61 LSB over the 4 outputs of 4-cycle runs (reltol 1e-3 and 2e-3); 128-cycle runs stopped with 'timestep too small' at 6.6 to 11.6 us | `make convert CYCLES=4` | open |
-| Analog supply current, tt | ≤ 1.1 mA | 0.608 mA over 4 cycles | `make convert CYCLES=4` | measured on 4 cycles only |
+| Ramp error, every corner | ≤ 1.5 LSB | none yet: a 128-cycle run costs about 70 CPU-minutes at tt, over the ramp's 60-minute limit | `ramp`, now in segments | open |
+| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles, VO kicked 4.48 mV at most | `convert` at tt, 128 cycles in 23 segments, `flash_reading.py` | shown at tt only |
+| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB worst (at 38.05 us), 0.428 LSB rms, over 128 outputs | `convert` at tt, 128 cycles in 23 segments (21 stops recovered), 4,200 CPU-s | met |
+| Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | `convert` at tt, as above | met |
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
@@ -93,10 +93,20 @@ read from ngspice's own counters in the run log (schematic):
 | reltol 3e-3 or 5e-3, KLU, trtol 1 | | | | | stopped at 0.88 and 1.05 us |
 | reltol 1e-3, KLU, trtol 2, 3 or 7 | | | | | stopped at 1.22 to 2.14 us |
 
-A 128-cycle run is 137 cycles (68.5 us) with its start. At 23.5 CPU-s a cycle it needs about 54 CPU-minutes, over
-the 25 that the plan allows; and 128-cycle converts at tt stopped with 'timestep too small' at 11.1 us (reltol
-1e-3, KLU, trtol 1) and 6.6 us (reltol 2e-3). The stops are NaN solutions that every retried step keeps (see
-`doc/failures.rst`).
+A 128-cycle run is 137 cycles (68.5 us) with its start. The whole-macro runs stop with 'timestep too small' every
+0.5 to 7 us (NaN solutions that every retried step keeps, see `doc/failures.rst`), so the 128-cycle decks run in
+segments (`scripts/long_run.py`): each stop restarts from the node voltages of the last quiet instant before it.
+One whole segmented convert at tt (reltol 2e-3, KLU, trtol 1; segments of any length, run by hand with the
+configuration's header at tt, schematic, with a first version of the segment script that took each restarted
+segment's data from its restart instant rather than 5 ns after it) took 4,200 CPU-s, about 70 CPU-minutes, in 23 segments with 21 stops
+recovered: 61 CPU-s a microsecond, against the 25 CPU-minutes that the plan allows for a whole run. The convert
+bench has a 90-minute limit for it; the ramp keeps its 60 minutes and runs out of time. The same deck at 4 cycles
+through `signoff sim` (`make convert CYCLES=4`) took 334 CPU-s in 2 segments.
+
+Tried for speed on the segmented 128-cycle convert, each over its first 2 to 8 us at tt (CPU-s a microsecond
+against 49 to 53 for the deck as it is): trtol 7 (65, stops every 0.1 to 0.4 us), trtol 2 (60), a 20 ns longest
+step (no faster), abstol 1e-10, vntol 1e-5 and both (49 to 51), chgtol 1e-13 (stops every 0.05 to 0.5 us) and
+1e-12 (stopped before its next restart instant at every tolerance); none was taken.
 
 Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
