@@ -7,13 +7,15 @@ voltages that it held there on every circuit node (.ic, operating point without 
 devices' inner nodes are solved again), with every source shifted in time by tshift. The logic in
 Icarus restarts with it and loads its registers as they stood (the differentiator's last count, y
 and ovr, which the co-simulation drives onto nodes cl, y and ovr), so each segment's data are taken
-from 5 ns after its restart on. A restart lies at a quiet instant with CLKD low, so that the logic sees no
-clock edge as it starts. A segment that stops before its next restart instant is run again at other
-tolerances, then from up to two earlier restart instants, and the run fails when none of them gets past.
+from 5 ns after its restart on. A restart lies at a quiet instant with CLKD low, so that the logic
+sees no clock edge as it starts. A segment that stops before its next restart instant is run again
+at other tolerances, then from up to two earlier restart instants, and the run fails when none of
+them gets past.
 
 The deck reads tshift, lseg and restart (defaults for a run by hand), prints 'segment_plan TSEG
-TSTOP' before its tran, writes its saved vectors to state.raw in binary and its tables with wrdata. The merged tables land in $SIGNOFF_DIR
-under their own names, for the posts to read as from a single run.
+TSTOP' before its tran, and writes its saved vectors to state.raw in binary and its tables with
+wrdata. The merged tables land in $SIGNOFF_DIR under their own names, for the posts to read as
+from a single run.
 """
 
 import argparse
@@ -35,7 +37,7 @@ QUIET_PHASE = 0.75
 # holds: its bridges first drive the logic's outputs from 0 V, and the supply current starts from the
 # operating point
 SEAM_DELAY = 5e-9
-# Tolerances for a segment that stopped before its seam, tried in this order after the deck's own
+# Tolerances for a segment that stopped before its next restart instant, tried in this order after the deck's own
 RETRIES = ["reltol=1.7e-3", "reltol=2.5e-3", "reltol=1e-3"]
 
 

@@ -32,11 +32,11 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot, 46.5 at ff_hot | `noise` (across the departing capacitor), four corners | missed at ff_hot |
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 to 1.42 mV over the 10 samples that finished (3 at tt, 6 at ss_hot, 1 at ff_hot) | `offset`, 10 samples at tt, ss_hot and ff_hot in the whole CI run | open: 20 of 30 samples stopped with 'timestep too small' |
 | Offset before trim | reported | 11.5 mV worst of the same 10 samples | `offset`, as above | reported |
-| Start-up from 0 V, cycles | ≤ 8 | 2 at tt, ss_hot and ff_hot | `startup`, reltol 1e-3 with KLU | open: ss_cold stopped with 'timestep too small' at 0.22 us |
-| Ramp error, every corner | ≤ 1.5 LSB | none yet: a 128-cycle run costs about 70 CPU-minutes at tt, over the ramp's 60-minute limit | `ramp`, now in segments | open |
-| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles, VO kicked 4.48 mV at most | `convert` at tt, 128 cycles in 23 segments, `flash_reading.py` | shown at tt only |
-| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB worst (at 38.05 us), 0.428 LSB rms, over 128 outputs | `convert` at tt, 128 cycles in 23 segments (21 stops recovered), 4,200 CPU-s | met |
-| Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | `convert` at tt, as above | met |
+| Start-up from 0 V, cycles | ≤ 8 | 2 at ss_hot and ff_hot in the whole CI run (2 at tt in an earlier run) | `startup`, reltol 1e-3 with KLU | open: tt stopped with 'timestep too small' at 4.64 us and ss_cold at 0.22 us in the whole CI run |
+| Ramp error, every corner | ≤ 1.5 LSB | none yet: at the 60-minute limit the segmented runs had reached 52.1, 52.6, 57.2 and 50.6 us of 68.5 at tt, ss_cold, ss_hot and ff_hot | `ramp` in segments, whole CI run | open |
+| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles, VO kicked 4.48 mV at most | `convert` at tt in the whole CI run, `flash_reading.py` | shown at tt only |
+| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB worst (at 38.05 us), 0.428 LSB rms, over 128 outputs | `convert` at tt in the whole CI run: 128 cycles in 23 segments (20 stops recovered), 4,504 CPU-s | met |
+| Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | `convert` at tt in the whole CI run, as above | met |
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
@@ -119,5 +119,9 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `startup` (8 us of the macro, reltol 1e-3, KLU) | 650 to 684 s at tt, ss_hot and ff_hot; ss_cold stopped at 0.22 us | 4 |
 | `phasegen` | 83 s | none, design bench |
 
-A whole `bash .ci/run` on a clean clone with an empty HOME took 60 minutes 46 s on 8 cores here (277 CPU-minutes),
-ending `SIGNOFF OPEN`; the ramp at ss_hot set its length by running into its 60-minute limit.
+A whole `bash .ci/run` on a clean clone with an empty HOME took 76 minutes 50 s on 8 cores here, ending
+`SIGNOFF OPEN` with 75 tests passed. The segmented convert at tt took 4,504 CPU-s in 23 segments with 20 stops
+recovered and set the run's length, and the four ramp corners ran into their 60-minute limit. The shell's `time`
+read 238 CPU-minutes of user time, which leaves out the ramp runs stopped at their limit; the four ramps alone ran 240
+CPU-minutes up to their limit and the convert 75, against the 200 allowed for the whole sign-off.
+
