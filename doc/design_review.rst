@@ -161,11 +161,12 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
      - high
      - Fewer flash devices (20 a unit against 28, and no separate level shifters), reltol 2e-3 and KLU in the macro
        decks (23.5 CPU-s a cycle at tt). trtol stays at 1: above it the runs stop sooner with NaN solutions, and at
-       1 they still stop every 0.5 to 7 us (design failures). The 128-cycle decks run in segments that restart
+       1 they still stop after 0.05 to 7 us (design failures). The 128-cycle decks run in segments that restart
        from saved node voltages after each stop (``scripts/long_run.py``). A 128-cycle convert at tt then ends,
-       at about 70 CPU-minutes against the 25 allowed, so the row is not closed.
+       at about 75 CPU-minutes against the 25 allowed, so the row is not closed.
      - The README's CPU table, from runs of the convert deck at tt with its cycle count set by ``make convert
-       CYCLES=N`` and one whole segmented 128-cycle convert at tt (4,200 CPU-s, 23 segments, 21 stops recovered);
+       CYCLES=N``, and the segmented 128-cycle convert at tt of the whole CI run (4,504 CPU-s, 23 segments, 20
+       stops recovered, schematic);
        ``tests/test_long_run.py`` restarts the co-simulated logic and an RC node in segments and checks y and the
        waves against one whole run, and fails when the restart does not load the logic's registers.
    * - 14

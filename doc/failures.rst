@@ -226,12 +226,12 @@ Long runs in segments
    logic's registers loaded as they stood. In the overlap of a stopped segment and its restart, VO agreed within
    0.007 mV wherever it moved less than 0.01 mV/ns, in two restarts at 8.26 and 12.09 us. A segment that stops
    again before its next restart instant is run at reltol 1.7e-3, 2.5e-3 and 1e-3 in turn, then from up to two
-   earlier restart instants. One whole 128-cycle convert at tt took 23 segments with 21 stops and 70 CPU-minutes
-   (README).
+   earlier restart instants. The 128-cycle convert at tt of the whole CI run took 23 segments with 20 stops and 75
+   CPU-minutes (README, schematic).
 
    Tried for speed and not taken, each over its first 2 to 8 us (README): trtol 7 and 2, a longest step of 20 ns,
    abstol 1e-10, vntol 1e-5, and chgtol 1e-13 and 1e-12. None was faster by more than a few percent; trtol 7 and
-   the larger chgtol stopped every 0.05 to 0.5 us, and chgtol 1e-12 stopped before its next restart instant at
+   chgtol 1e-13 stopped every 0.05 to 1.8 us, and chgtol 1e-12 stopped before its next restart instant at
    every tolerance.
 
 Start-up read from a long first cycle

@@ -128,8 +128,8 @@ def circuit_nodes(names):
 class Segments:
     """The segment decks of one long run, each in a folder of its own below the run's folder."""
 
-    def __init__(self, deck, folder, header, netlist, root, length, tables):
-        self.folder, self.length, self.tables = folder, length, tables
+    def __init__(self, deck, folder, header, netlist, root):
+        self.folder = folder
         lines = self._expand(deck, root).splitlines()
         self.title, self.body = lines[0], "\n".join(lines[1:])
         self.body = self._link_logic(self.body)
@@ -231,7 +231,7 @@ def run(arguments):
     except KeyError as error:
         raise LongRunError(f"the sign-off sets {error.args[0]}, and it is missing") from None
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    segments = Segments(args.deck, folder, header, netlist, root, args.length, args.tables)
+    segments = Segments(args.deck, folder, header, netlist, root)
     nodes = segments.node_names()
     saves = "\n".join(".save " + " ".join(nodes[at:at + 8]) for at in range(0, len(nodes), 8))
 

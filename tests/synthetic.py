@@ -47,3 +47,18 @@ def write_table(path, columns):
         stream.write(" ".join(names) + "\n")
         for row in zip(*(columns[name] for name in names)):
             stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def thermometer_sources(codes, shift=""):
+    """pwl sources t0..t30 at 1.2 V holding one thermometer code a 500 ns cycle from 20 ns into it; shift names a
+    parameter that moves every time (tshift in the segmented runs)."""
+    lines = []
+    for bit in range(31):
+        points = []
+        for cycle, code in enumerate(codes):
+            level = 1.2 if bit < code else 0.0
+            for at in (cycle * 500e-9 + 20e-9, cycle * 500e-9 + 21e-9):
+                points.append(f"{{{at:g}-{shift}}} {level}" if shift else f"{at:g} {level}")
+        start = "{-" + shift + "}" if shift else "0"
+        lines.append(f"VT{bit} t{bit} 0 pwl({start} 0 {' '.join(points)})")
+    return lines

@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 
+from synthetic import thermometer_sources
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/therm_count.sv", "rtl/differentiator.sv", "rtl/trident_cosim.sv"]
 
@@ -34,12 +36,7 @@ def cosim_deck(tmp_path, codes, edge):
     logic = logic.replace("$ROOT/build/rtl/trident_cosim.vvp", str(image))
     lines = ["* co-simulated logic driven through its bridges", ".param vddd=1.2", "VRST rst 0 pwl(0 0 100n 0 101n 1.2)",
              f"VCLK clkd 0 pulse(0 1.2 250n {edge} {edge} {250e-9 - edge:g} 500n)"]
-    for bit in range(31):
-        points = []
-        for cycle, code in enumerate(codes):
-            level = 1.2 if bit < code else 0.0
-            points.append(f"{cycle * 500e-9 + 20e-9:g} {level} {cycle * 500e-9 + 21e-9:g} {level}")
-        lines.append(f"VT{bit} t{bit} 0 pwl(0 0 {' '.join(points)})")
+    lines += thermometer_sources(codes)
     lines.append(logic)
     lines += [".control", f"tran 1n {len(codes) * 500e-9:g}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {tmp_path / 'y.txt'} y0 y1 y2 y3 y4 y5 ovr", ".endc", ".end"]

@@ -10,6 +10,7 @@ import pytest
 
 import long_run
 from long_run import LongRunError
+from synthetic import thermometer_sources
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -137,12 +138,7 @@ def restart_deck(tmp_path, codes):
              "VRST rst 0 pwl({-tshift} 0 {100n-tshift} 0 {101n-tshift} 1.2)",
              "VCLK clkd 0 pulse(0 1.2 {250n-tshift} 1n 1n 249n 500n)",
              "VSIN sine 0 sin(0.6 0.5 200k {-tshift})", "RLP sine rc 10k", "CLP rc 0 10p"]
-    for bit in range(31):
-        points = []
-        for cycle, code in enumerate(codes):
-            level = 1.2 if bit < code else 0.0
-            points.append(f"{{{cycle * 500e-9 + 20e-9:g}-tshift}} {level} {{{cycle * 500e-9 + 21e-9:g}-tshift}} {level}")
-        lines.append(f"VT{bit} t{bit} 0 pwl({{-tshift}} 0 {' '.join(points)})")
+    lines += thermometer_sources(codes, "tshift")
     lines.append(logic)
     stop = len(codes) * 500e-9
     lines += [f".csparam tstop={stop:g}", f".csparam tseg={{min({stop:g}-tshift, lseg)}}", ".csparam restart={restart}",

@@ -32,7 +32,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot, 46.5 at ff_hot | `noise` (across the departing capacitor), four corners | missed at ff_hot |
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 0.71 to 1.42 mV over the 10 samples that finished (3 at tt, 6 at ss_hot, 1 at ff_hot) | `offset`, 10 samples at tt, ss_hot and ff_hot in the whole CI run | open: 20 of 30 samples stopped with 'timestep too small' |
 | Offset before trim | reported | 11.5 mV worst of the same 10 samples | `offset`, as above | reported |
-| Start-up from 0 V, cycles | ≤ 8 | 2 at ss_hot and ff_hot in the whole CI run (2 at tt in an earlier run) | `startup`, reltol 1e-3 with KLU | open: tt stopped with 'timestep too small' at 4.64 us and ss_cold at 0.22 us in the whole CI run |
+| Start-up from 0 V, cycles | ≤ 8 | 2 at ss_hot and ff_hot in the whole CI run (2 at tt in the previous whole CI run, on commit 146d893) | `startup`, reltol 1e-3 with KLU | open: tt stopped with 'timestep too small' at 4.64 us and ss_cold at 0.22 us in the whole CI run |
 | Ramp error, every corner | ≤ 1.5 LSB | none yet: at the 60-minute limit the segmented runs had reached 52.1, 52.6, 57.2 and 50.6 us of 68.5 at tt, ss_cold, ss_hot and ff_hot | `ramp` in segments, whole CI run | open |
 | Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles, VO kicked 4.48 mV at most | `convert` at tt in the whole CI run, `flash_reading.py` | shown at tt only |
 | Sine error, tt | ≤ 1.5 LSB | 1.014 LSB worst (at 38.05 us), 0.428 LSB rms, over 128 outputs | `convert` at tt in the whole CI run: 128 cycles in 23 segments (20 stops recovered), 4,504 CPU-s | met |
@@ -93,20 +93,24 @@ read from ngspice's own counters in the run log (schematic):
 | reltol 3e-3 or 5e-3, KLU, trtol 1 | | | | | stopped at 0.88 and 1.05 us |
 | reltol 1e-3, KLU, trtol 2, 3 or 7 | | | | | stopped at 1.22 to 2.14 us |
 
-A 128-cycle run is 137 cycles (68.5 us) with its start. The whole-macro runs stop with 'timestep too small' every
-0.5 to 7 us (NaN solutions that every retried step keeps, see `doc/failures.rst`), so the 128-cycle decks run in
+A 128-cycle run is 137 cycles (68.5 us) with its start. The whole-macro runs stop with 'timestep too small' after
+0.05 to 7 us (NaN solutions that every retried step keeps, see `doc/failures.rst`), so the 128-cycle decks run in
 segments (`scripts/long_run.py`): each stop restarts from the node voltages of the last quiet instant before it.
-One whole segmented convert at tt (reltol 2e-3, KLU, trtol 1; segments of any length, run by hand with the
-configuration's header at tt, schematic, with a first version of the segment script that took each restarted
-segment's data from its restart instant rather than 5 ns after it) took 4,200 CPU-s, about 70 CPU-minutes, in 23 segments with 21 stops
-recovered: 61 CPU-s a microsecond, against the 25 CPU-minutes that the plan allows for a whole run. The convert
-bench has a 90-minute limit for it; the ramp keeps its 60 minutes and runs out of time. The same deck at 4 cycles
-through `signoff sim` (`make convert CYCLES=4`) took 334 CPU-s in 2 segments.
 
-Tried for speed on the segmented 128-cycle convert, each over its first 2 to 8 us at tt (CPU-s a microsecond
-against 49 to 53 for the deck as it is): trtol 7 (65, stops every 0.1 to 0.4 us), trtol 2 (60), a 20 ns longest
-step (no faster), abstol 1e-10, vntol 1e-5 and both (49 to 51), chgtol 1e-13 (stops every 0.05 to 0.5 us) and
-1e-12 (stopped before its next restart instant at every tolerance); none was taken.
+| Segmented 128-cycle convert at tt (reltol 2e-3, KLU, trtol 1; schematic) | CPU-s | Segments | Stops recovered |
+|---|---|---|---|
+| whole CI run (`signoff run`, segments of at most 8 us) | 4,504 | 23 | 20 |
+| by hand with the configuration's header, segments of any length, with a first version of the segment script that took each restarted segment's data from its restart instant rather than 5 ns after it | 4,200 | 23 | 21 |
+| `make convert CYCLES=4` (`signoff sim`, 4 cycles) | 334 | 2 | 1 |
+
+That is about 61 to 66 CPU-s a microsecond, and about 75 CPU-minutes a run against the 25 that the plan allows.
+The convert bench has a 90-minute limit for it; the ramp keeps its 60 minutes and runs out of time.
+
+Tried for speed on the segmented convert by hand, each over its first 2 to 8 us at tt (schematic; CPU-s a
+microsecond against 49 to 53 for the deck as it is over the same start): trtol 7 (63, stops every 0.1 to 0.4 us),
+trtol 2 (60), a 20 ns longest step (60 over its first 2.1 us), abstol 1e-10, vntol 1e-5 and both (49 to 51),
+chgtol 1e-13 (66, stops every 0.05 to 1.8 us) and 1e-12 (stopped before its next restart instant at every
+tolerance); none was taken.
 
 Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
