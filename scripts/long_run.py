@@ -31,6 +31,8 @@ import numpy as np
 # CLK of benches/macro_harness.inc: first rising edge and period
 CLOCK_START = 0.8e-6
 CLOCK_PERIOD = 1 / 6e6
+# One conversion cycle: three CLK periods
+CYCLE = 3 * CLOCK_PERIOD
 # Restart 42 ns after a falling CLK edge, where the fewest time points sit
 QUIET_PHASE = 0.75
 # A restarted segment's data are taken from this long after its restart, where the earlier segment still
@@ -135,6 +137,7 @@ class Segments:
         self.body = self._link_logic(self.body)
         self.head = f".include {header}\n.include {netlist}\n"
         self.cpu = 0.0
+        self.points = 0
 
     def _expand(self, path, root):
         """The deck with each project file that it includes from $ROOT written in place, as the sign-off does."""
@@ -181,6 +184,7 @@ class Segments:
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         with open(os.path.join(place, "run.log"), "w") as stream:
             stream.write(done.stdout)
+        self.points += sum(int(count) for count in re.findall(r"^Transient timepoints\s*=\s*(\d+)", done.stdout, re.M))
         return place, done.stdout
 
     def node_names(self):
@@ -319,6 +323,15 @@ def run(arguments):
             np.savetxt(stream, merged, fmt="%.12e")
     print(f"long run: {index + 1} segments, {stops} stops recovered, {segments.cpu:.0f} CPU-s in ngspice and Icarus",
           flush=True)
+
+    # Print the run's cost, every segment tried included
+    if not segments.points:
+        raise LongRunError("no segment printed its time points (rusage tranpoints)")
+    simulated = current["times"][-1]
+    print(f"run_stops = {stops}")
+    print(f"run_cpu_s = {segments.cpu:.0f}")
+    print(f"cpu_s_per_us = {segments.cpu / (simulated * 1e6):.4g}")
+    print(f"points_per_cycle = {segments.points / (simulated / CYCLE):.0f}")
 
 
 if __name__ == "__main__":

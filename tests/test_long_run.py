@@ -144,7 +144,7 @@ def restart_deck(tmp_path, codes):
     lines += [f".csparam tstop={stop:g}", f".csparam tseg={{min({stop:g}-tshift, lseg)}}", ".csparam restart={restart}",
               ".control", "echo segment_plan $&tseg $&tstop", "if $&restart", "tran 1n $&tseg", "else",
               "tran 1n $&tseg uic", "end", "set filetype=binary", "write state.raw", "set wr_singlescale",
-              "set wr_vecnames", "wrdata waves.txt y0 y1 y2 y3 y4 y5 ovr rc", ".endc", ".end"]
+              "set wr_vecnames", "wrdata waves.txt y0 y1 y2 y3 y4 y5 ovr rc", "rusage tranpoints", ".endc", ".end"]
     deck = tmp_path / "restart.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -173,6 +173,10 @@ def test_restarted_segments_keep_the_logic_and_the_waves(tmp_path):
     deck = restart_deck(tmp_path, codes)
     log, split = run_segments(tmp_path, deck, "split", 1.3e-6, image)
     assert len(re.findall(r"(?m)^seg\d\d: ", log)) >= 4
+    # the run's cost: no stops in this deck, and its points counted over every segment
+    assert re.search(r"(?m)^run_stops = 0$", log)
+    points = re.search(r"(?m)^points_per_cycle = (\d+)$", log)
+    assert points and 550 <= int(points[1]) <= 800, log
     _, whole = run_segments(tmp_path, deck, "whole", 1.0, image)
     # y after each CLKD edge, in both runs, against the steps of the codes
     for table in (split, whole):
