@@ -204,3 +204,33 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
      - low
      - No sampling switches; a unit is 20 devices against the 28 of the first landing.
      - ``scripts/devices.tcl`` counts devices per block for the README's CPU table.
+
+Review of the typical-corner landing
+------------------------------------
+
+The landing that converted at tt was read in the same way, with five whole-macro runs read from their logs. Row 24
+is closed here; rows 19 to 23 and 25 change the integrator and its benches and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 24
+     - Whole-macro runs stop with 'timestep too small' every 3 to 4 us at tt at about 66 CPU-s a microsecond, so
+       the ramp had no figure at any corner inside its time limit. The last Newton iterate before a stop carries
+       amperes in the supply and reference branches. Each sg13_hv transistor brings 8 inner nodes, so 1,048
+       transistors make about 8,400 of the 10,000 equations, and about 680 of the 1,000 time points of a cycle sit
+       in the three 30 ns windows after CLK rises.
+     - high
+     - The cause is the kit's card: source and drain junctions behind ``rjunso`` and ``rjundo`` on femtocoulomb
+       nodes, where gear-2 step control lets Newton diverge. The card is the sign-off's and is not changed. The
+       restarts of the segmented run cost about 5 %, and chgtol 1e-15 removes the stops at 1.5 times the CPU, so
+       the segments stay; the ramp runs to its end at every corner, and the cost of a cycle is cut in the flash.
+     - The ``stop_repro`` bench (12 of 12 runs of one hv_dff stop with the card as shipped, 0 of 12 with the
+       junction resistors at zero in a diagnostic copy, tt, schematic; see Simulation of the whole macro); the
+       README's CPU table, with the stops and CPU-s a microsecond that each 128-cycle run of the sign-off prints.
