@@ -124,6 +124,39 @@ Level shifter crossbar
    fails only when an edge is missing. It overshoots to 1.37 V across a thin-oxide device at ff_hot, over the
    1.32 V limit, as the cross-coupled one did (1.34 V). Not mended yet.
 
+Flash cost per cycle
+   The flash holds 620 of the macro's 1,048 transistors, and every transistor costs about the same at each Newton
+   iteration (about 5 ms an iteration for the whole macro at tt, about 10,000 iterations a simulated microsecond).
+   Four changes to the flash were measured in 4-cycle converts at tt (reltol 2e-3 with KLU, runs started side by
+   side so that they shared the machine's load) and in the flash bench, and none was taken.
+
+   ================================================ ========== ============ ===== ==========================================
+   Change                                           CPU-s/us   Points a     Stops Outcome
+                                                               cycle
+   ================================================ ========== ============ ===== ==========================================
+   none                                             49.9, 50.9 925          1     T from -2.0 mV to 1.3218 V at ff_hot
+   thick-oxide keeper, 19 devices a unit            46.5       903          1     T dips 13 to 18 mV below VSS
+   the same with 20 fF of MIM on T                  47.7       906          2     T dips 5.3 mV below VSS at ff_hot
+   shared strobe inverter 1.5/4 um                  53.6       926          3     kick 7.12 mV at ff_hot against 6.70
+   thin-oxide keeper at L = 0.4 um                  48.0       915          2     T dips 12 to 24 mV below VSS
+   ================================================ ========== ============ ===== ==========================================
+
+   The thick-oxide keeper drives T with an inverter from TB and lifts TB with one pmos, so TB is held low by its
+   charge alone. It saves 31 transistors and the thin-oxide edges, about 16 points a cycle at the strobe. T dips
+   below VSS as TB falls, because the weak thick-oxide nmos cannot hold T against the gate-drain charge of the
+   keeper. Wider keepers dip further, 40 fF of MIM on T failed the bench's output check at tt and ss_cold, and 50 fF
+   on TB did not help. Every dip widens the span across the thin-oxide inputs of the logic beyond the 1.3238 V of the
+   unchanged cells at ff_hot.
+
+   Faster strobe and reset edges kick VO harder. Reset devices at L = 2 um kicked VO by 7.1 mV at tt (3.7 mV
+   unchanged), and with them or with a 3/8 um strobe inverter the flash bench stopped with 'timestep too small' at
+   node vrp at the first strobe at tt or ff_hot. The strobe window takes about 40 more points than the other falling
+   clock edges, and the reset 12 to 31 more than the other rising edges, so faster edges could save about 8 % of the
+   points at most.
+
+   The flash sets about 80 % of the cost of a cycle, so a 128-cycle run reaches 25 CPU-minutes only if the flash
+   costs about a fifth of what it does today. The changes above give 2 to 9 %. Not mended.
+
 Integrator and benches
 ----------------------
 

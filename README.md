@@ -112,6 +112,12 @@ trtol 2 (60), a 20 ns longest step (60 over its first 2.1 us), abstol 1e-10, vnt
 chgtol 1e-13 (66, stops every 0.05 to 1.8 us) and 1e-12 (stopped before its next restart instant at every
 tolerance); none was taken.
 
+Changes to the flash were tried for speed as well, in 4-cycle converts at tt run side by side with the unchanged cells
+(49.9 to 50.9 CPU-s a microsecond, 925 accepted points a cycle): a keeper of thick-oxide devices with 19 devices a unit
+(46.5, 903 points), faster strobe edges (53.6, 926 points) and slower thin-oxide keeper edges (48.0, 915 points). Each
+left T dipping below VSS at the logic inputs or kicked VO harder, so none was taken (design failures, Flash cost per
+cycle).
+
 Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
 | Bench | Time of one run | Runs in a sign-off |
