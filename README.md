@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Offset before trim | reported | 11.5 mV worst of the same 10 samples | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at ss_hot and ff_hot in the whole CI run (2 at tt in the previous whole CI run, on commit 146d893) | `startup`, reltol 1e-3 with KLU | open: tt stopped with 'timestep too small' at 4.64 us and ss_cold at 0.22 us in the whole CI run |
 | Ramp error, every corner | ≤ 1.5 LSB | none yet: at the 60-minute limit the segmented runs had reached 52.1, 52.6, 57.2 and 50.6 us of 68.5 at tt, ss_cold, ss_hot and ff_hot | `ramp` in segments, whole CI run | open |
-| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles, VO kicked 4.48 mV at most | `convert` at tt in the whole CI run, `flash_reading.py` | shown at tt only |
+| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles at tt, VO kicked 4.48 mV at most; exact in all 24 cycles at each corner (13 to 16 codes a corner), VO kicked 4.49 mV at most (ff_hot) | `convert` at tt in the whole CI run, `flash_reading.py`; the ramp deck cut by hand to 24 cycles (the same ±0.55 V over 12 us), four corners | shown at every corner over part of the codes |
 | Sine error, tt | ≤ 1.5 LSB | 1.014 LSB worst (at 38.05 us), 0.428 LSB rms, over 128 outputs | `convert` at tt in the whole CI run: 128 cycles in 23 segments (20 stops recovered), 4,504 CPU-s | met |
 | Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | `convert` at tt in the whole CI run, as above | met |
 
