@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | Offset before trim | reported | 11.5 mV worst of the same 10 samples | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at ss_hot and ff_hot in the whole CI run (2 at tt in the previous whole CI run, on commit 146d893) | `startup`, reltol 1e-3 with KLU | open: tt stopped with 'timestep too small' at 4.64 us and ss_cold at 0.22 us in the whole CI run |
 | Ramp error, every corner | ≤ 1.5 LSB | none yet: at the 60-minute limit the segmented runs had reached 52.1, 52.6, 57.2 and 50.6 us of 68.5 at tt, ss_cold, ss_hot and ff_hot | `ramp` in segments, whole CI run | open |
-| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles, VO kicked 4.48 mV at most | `convert` at tt in the whole CI run, `flash_reading.py` | shown at tt only |
+| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles at tt, VO kicked 4.48 mV at most; exact in all 24 cycles at each corner (13 to 16 codes a corner), VO kicked 4.49 mV at most (ff_hot) | `convert` at tt in the whole CI run, `flash_reading.py`; the ramp deck cut by hand to 24 cycles (the same ±0.55 V over 12 us), four corners | shown at every corner over part of the codes |
 | Sine error, tt | ≤ 1.5 LSB | 1.014 LSB worst (at 38.05 us), 0.428 LSB rms, over 128 outputs | `convert` at tt in the whole CI run: 128 cycles in 23 segments (20 stops recovered), 4,504 CPU-s | met |
 | Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | `convert` at tt in the whole CI run, as above | met |
 
@@ -111,6 +111,12 @@ microsecond against 49 to 53 for the deck as it is over the same start): trtol 7
 trtol 2 (60), a 20 ns longest step (60 over its first 2.1 us), abstol 1e-10, vntol 1e-5 and both (49 to 51),
 chgtol 1e-13 (66, stops every 0.05 to 1.8 us) and 1e-12 (stopped before its next restart instant at every
 tolerance); none was taken.
+
+Changes to the flash were tried for speed as well, in 4-cycle converts at tt run side by side with the unchanged cells
+(49.9 to 50.9 CPU-s a microsecond, 925 accepted points a cycle): a keeper of thick-oxide devices with 19 devices a unit
+(46.5, 903 points), faster strobe edges (53.6, 926 points) and slower thin-oxide keeper edges (48.0, 915 points). Each
+left T dipping below VSS at the logic inputs or kicked VO harder, so none was taken (design failures, Flash cost per
+cycle).
 
 Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
