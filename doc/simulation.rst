@@ -99,6 +99,66 @@ lines.
      - not recorded
      - 18
 
+Tolerances of the macro decks
+-----------------------------
+
+The macro decks run at reltol 2e-3 with KLU and trtol 1, where the configuration's own reltol is 1e-4. The choice
+came from ``make convert CYCLES=4`` at tt (13 clocked cycles, 6.5 us), read from ngspice's own counters in the run
+log. Over the same 4 cycles, VO before each flash strobe moved by 0.03 mV at most from reltol 1e-3 to 2e-3, and y
+did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings of the convert deck
+     - CPU-s
+     - Time points
+     - Newton iterations
+     - CPU-s a cycle
+     - Outcome
+   * - reltol 1e-4, default solver, trtol 1
+     - 1,642
+     - 38,014
+     - not read
+     - 126
+     - ran through, error 0.49 LSB
+   * - reltol 1e-3, default solver, trtol 1
+     - 513
+     - 19,414
+     - 72,116
+     - 39
+     - ran through, error 0.61 LSB
+   * - reltol 1e-3, KLU, trtol 1
+     - 447
+     - 19,458
+     - 72,853
+     - 34
+     - ran through, error 0.61 LSB
+   * - reltol 2e-3, KLU, trtol 1 (taken)
+     - 305
+     - 15,016
+     - 61,314
+     - 23.5
+     - ran through, error 0.61 LSB
+   * - reltol 2e-3, KLU, trtol 7, chgtol 1e-16
+     - 307
+     - 15,040
+     - not read
+     - 23.6
+     - ran through, error 0.60 LSB
+   * - reltol 3e-3 or 5e-3, KLU, trtol 1
+     -
+     -
+     -
+     -
+     - stopped at 0.88 and 1.05 us
+   * - reltol 1e-3, KLU, trtol 2, 3 or 7
+     -
+     -
+     -
+     -
+     - stopped at 1.22 to 2.14 us
+
 Settings measured and not taken
 -------------------------------
 
