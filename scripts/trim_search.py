@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -23,9 +24,18 @@ STOP = 0.65e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# A transient that stops with 'timestep too small' is run again at the same point, in the same session and so
+# with the same mismatch, at each of these settings in turn. Each one only tightens the deck's own step control
+# on the small junction charges of the kit's sg13_hv card, where Newton diverges at switching events.
+RETRIES = ("chgtol=1e-15", "chgtol=1e-16", "maxord=1")
+
 
 class TrimError(Exception):
     """A search that cannot give a trustworthy code."""
+
+
+class Stop(TrimError):
+    """A transient that stopped with 'timestep too small'."""
 
 
 def search(offset, polarity=POLARITY):
@@ -69,6 +79,38 @@ def worst_point(held):
     return point, held[point]
 
 
+def retried(attempt, label, retries=RETRIES):
+    """attempt(setting) at the deck's own settings (None), then at each retry while it stops.
+
+    Returns (value, setting that gave it); a point that stops at every setting fails.
+    """
+    for setting in (None, *retries):
+        try:
+            return attempt(setting), setting
+        except Stop as error:
+            print(f"{label} stopped{' with ' + setting if setting else ''}: {error}", flush=True)
+    raise TrimError(f"{label} stopped with 'timestep too small' at the deck's settings and with "
+                    f"{', '.join(retries)}")
+
+
+def check(line, out):
+    """Raise Stop where ngspice's output for 'line' shows a 'timestep too small' stop, TrimError on any other
+    error."""
+    if re.search(r"(?i)timestep too small", out):
+        found = re.search(r"(?mi)^.*timestep too small.*$", out)
+        raise Stop(found[0].strip())
+    if re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted", out):
+        raise TrimError(f"ngspice failed on '{line}': {out.strip()[-300:]}")
+
+
+def counted(text, name):
+    """An rusage line 'name = number' as ngspice printed it; anything else is an error."""
+    found = re.findall(rf"(?mi)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found or not re.fullmatch(NUMBER, found[-1]):
+        raise TrimError(f"ngspice printed no number for '{name}'")
+    return float(found[-1])
+
+
 def measured(text, name):
     """The value that ngspice printed as 'name = number'; anything else is an error."""
     found = re.findall(rf"(?mi)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
@@ -82,14 +124,19 @@ def measured(text, name):
 class Session:
     """One ngspice process that keeps its mismatch sample while code, supply and temperature change."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, options=""):
         self.log = open(os.path.join(folder, "session.log"), "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
+        self.options = options
+        self.points = 0
+        self.seconds = 0.0
+        self.retries = []
         self.command("echo loaded")
 
-    def command(self, line):
+    def send(self, line):
+        """ngspice's output for one line."""
         self.count += 1
         marker = f"@@end{self.count}@@"
         self.process.stdin.write(f"{line}\necho {marker}\n")
@@ -102,25 +149,43 @@ class Session:
             lines.append(text)
         else:
             raise TrimError(f"ngspice stopped during '{line}'; see session.log")
-        out = "".join(lines)
-        if re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", out):
-            raise TrimError(f"ngspice failed on '{line}': {out.strip()[-300:]}")
+        return "".join(lines)
+
+    def command(self, line):
+        out = self.send(line)
+        check(line, out)
         return out
 
-    def offset(self, code, vdd, temp):
-        """Input offset in mV: VO's drift per cycle at VIN = VCM, with C1 equal to C2."""
+    def transient(self, code, vdd, temp, setting):
+        """One transient at a point from a fresh start, with a retry setting or none; returns VO's drift in mV."""
         self.command(f"alterparam code={code}")
         self.command(f"alterparam vdd={vdd}")
         self.command("reset")
         self.command(f"option temp={temp}")
-        out = self.command(f"tran 10n {STOP:g}")
+        for option in (self.options, setting):
+            if option:
+                self.command(f"option {option}")
+        try:
+            out = self.command(f"tran 10n {STOP:g}")
+        finally:
+            # reset clears the counters, so these are the point's own
+            cost = self.send("rusage tranpoints trantime")
+            self.points += int(counted(cost, "Transient timepoints"))
+            self.seconds += counted(cost, "Transient analysis time")
         used = re.findall(rf"Doing analysis at TEMP = ({NUMBER})", out)
         if not used or abs(float(used[-1]) - temp) > 0.01:
             raise TrimError(f"the run was not at {temp} C")
         first = measured(self.command(f"meas tran vo_a find v(vo) at={SAMPLES[0]:g}"), "vo_a")
         second = measured(self.command(f"meas tran vo_b find v(vo) at={SAMPLES[1]:g}"), "vo_b")
-        value = (second - first) * 1e3
-        print(f"code {code} at {vdd:g} V and {temp:g} C: {value:.4f} mV", flush=True)
+        return (second - first) * 1e3
+
+    def offset(self, code, vdd, temp):
+        """Input offset in mV: VO's drift per cycle at VIN = VCM, with C1 equal to C2."""
+        label = f"code {code} at {vdd:g} V and {temp:g} C"
+        value, setting = retried(lambda setting: self.transient(code, vdd, temp, setting), label)
+        if setting:
+            self.retries.append((label, setting))
+        print(f"{label}: {value:.4f} mV{' with ' + setting if setting else ''}", flush=True)
         return value
 
     def close(self):
@@ -143,13 +208,14 @@ def write_deck(folder, header, netlist, root):
 
 def run(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(arguments)
+    parser.add_argument("--options", default="", help="ngspice options for every transient, after the deck's own")
+    args = parser.parse_args(arguments)
     try:
         folder, header, netlist = (os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST"))
     except KeyError as error:
         raise TrimError(f"the sign-off sets {error.args[0]}, and it is missing") from None
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    session = Session(write_deck(folder, header, netlist, root), folder)
+    session = Session(write_deck(folder, header, netlist, root), folder, args.options)
     try:
         # Search at the trim conditions
         print(f"searching at {SEARCH_VDD} V and {SEARCH_TEMP:g} C", flush=True)
@@ -163,6 +229,13 @@ def run(arguments):
         held = {(vdd, temp): session.offset(code, vdd, temp) for vdd in HOLD_VDD for temp in HOLD_TEMP}
     finally:
         session.close()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # List the points that needed a retry
+    for label, setting in session.retries:
+        print(f"retried: {label} ran with {setting}")
+    print(f"{len(session.retries)} points retried, {session.points} time points, "
+          f"{session.seconds:.0f} s in transient analysis, {usage.ru_utime + usage.ru_stime:.0f} CPU-s in ngspice")
     (worst_vdd, worst_temp), worst = worst_point(held)
     step = (seen[CODES - 1] - seen[0]) / (CODES - 1)
     print(f"code = {code}")

@@ -95,3 +95,111 @@ def test_worst_point_in_either_order():
 def test_no_held_point_fails():
     with pytest.raises(TrimError):
         trim_search.worst_point({})
+
+
+STOPPED = """No. of Data Rows : 1067
+doAnalyses: TRAN:  Timestep too small; time = 5.03715e-07, timestep = 1.25e-20: trouble with node "vcm"
+
+
+tran simulation(s) aborted
+"""
+
+
+class FakeSession(trim_search.Session):
+    """Canned ngspice output: the transient stops unless one of 'cures' was set since the last reset."""
+
+    def __init__(self, cures, drift_mv=0.7, vo_b=None, cost="Transient timepoints = 2050\n\nTransient analysis time = 15.6\n"):
+        self.options = ""
+        self.points, self.seconds, self.retries = 0, 0.0, []
+        self.cures, self.drift_mv, self.vo_b, self.cost = cures, drift_mv, vo_b, cost
+        self.sent, self.settings = [], []
+
+    def send(self, line):
+        self.sent.append(line)
+        if line == "reset":
+            self.settings = []
+        elif line.startswith("option ") and not line.startswith("option temp"):
+            self.settings.append(line.split()[1])
+        elif line.startswith("option temp"):
+            self.temp = float(line.split("=")[1])
+        elif line.startswith("tran"):
+            if any(setting in self.cures for setting in self.settings):
+                return f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000\n\nNo. of Data Rows : 2050\n"
+            return f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000\n\n" + STOPPED
+        elif line.startswith("rusage"):
+            return self.cost
+        elif line.startswith("meas tran vo_a"):
+            return "vo_a                =  1.650000e+00\n"
+        elif line.startswith("meas tran vo_b"):
+            return self.vo_b or f"vo_b                =  {1.65 + self.drift_mv * 1e-3:.6e}\n"
+        return ""
+
+
+def test_stop_is_told_apart_from_an_error():
+    with pytest.raises(trim_search.Stop):
+        trim_search.check("tran 10n 650n", STOPPED)
+    with pytest.raises(TrimError) as caught:
+        trim_search.check("tran 10n 650n", "Error: no such vector v(vo)\n")
+    assert not isinstance(caught.value, trim_search.Stop)
+
+
+def test_stopped_point_is_rerun_with_the_first_retry():
+    session = FakeSession(cures={"chgtol=1e-15"})
+    assert session.offset(37, 3.6, 125.0) == pytest.approx(0.7)
+    assert session.retries == [("code 37 at 3.6 V and 125 C", "chgtol=1e-15")]
+
+    # The retry starts from a reset, at the same code, supply and temperature
+    second = session.sent.index("reset", session.sent.index("reset") + 1)
+    assert session.sent[second - 2:second + 3] == ["alterparam code=37", "alterparam vdd=3.6", "reset",
+                                                   "option temp=125.0", "option chgtol=1e-15"]
+    assert session.points == 4100
+
+
+def test_retries_run_in_their_fixed_order():
+    session = FakeSession(cures={"maxord=1"})
+    assert session.offset(20, 3.0, -40.0) == pytest.approx(0.7)
+    tried = [line for line in session.sent if line.startswith("option ") and "temp" not in line]
+    assert tried == ["option " + setting for setting in trim_search.RETRIES]
+    assert session.retries[0][1] == "maxord=1"
+
+
+def test_setting_for_every_transient_needs_no_retry():
+    session = FakeSession(cures={"chgtol=1e-15"})
+    session.options = "chgtol=1e-15"
+    assert session.offset(32, 3.3, 27.0) == pytest.approx(0.7)
+    assert session.retries == [] and session.sent.count("reset") == 1
+
+
+def test_point_that_stops_at_every_retry_fails():
+    session = FakeSession(cures=set())
+    with pytest.raises(TrimError, match="at the deck's settings and with chgtol=1e-15, chgtol=1e-16, maxord=1") as caught:
+        session.offset(32, 3.3, 27.0)
+    assert not isinstance(caught.value, trim_search.Stop)
+    assert session.sent.count("reset") == 1 + len(trim_search.RETRIES)
+
+
+def test_garbled_value_after_a_retry_fails():
+    session = FakeSession(cures={"chgtol=1e-15"}, vo_b="vo_b = 1.65e+0x0\n")
+    with pytest.raises(TrimError, match="no number"):
+        session.offset(32, 3.3, 27.0)
+
+    # A garbled value is no stop, so no further retry is run
+    assert session.sent.count("reset") == 2
+
+
+def test_garbled_cost_fails():
+    session = FakeSession(cures={"chgtol=1e-15"}, cost="Transient timepoints = many\n")
+    with pytest.raises(TrimError):
+        session.offset(32, 3.3, 27.0)
+
+
+def test_error_other_than_a_stop_is_not_retried():
+    calls = []
+
+    def attempt(setting):
+        calls.append(setting)
+        raise TrimError("ngspice failed on 'tran 10n 650n'")
+
+    with pytest.raises(TrimError):
+        trim_search.retried(attempt, "code 32 at 3.3 V and 27 C")
+    assert calls == [None]
