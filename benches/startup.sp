@@ -19,8 +19,10 @@ CSD dno 0 10f
 
 .save v(vdda) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.vo) v(vrp) v(vrn) v(sstw) v(s3) v(upo) v(dno)
 
-* reltol 1e-3 and KLU: at the configuration's 1e-4 the run took longer than its 30-minute limit
-.option reltol=1e-3 klu
+* reltol 1e-3 and KLU: at the configuration's 1e-4 the run took longer than its 30-minute limit.
+* chgtol 1e-15: at the default 1e-14 the runs at tt and ss_cold stopped with 'timestep too small' (at 4.64 and
+* 0.22 us), and the tighter charge tolerance runs every corner through at 1.5 to 1.9 times the CPU time.
+.option reltol=1e-3 klu chgtol=1e-15
 
 .control
 tran 5n 8u uic
