@@ -88,7 +88,7 @@ def retried(attempt, label, retries=RETRIES):
         try:
             return attempt(setting), setting
         except Stop as error:
-            print(f"{label} stopped{' with ' + setting if setting else ''}: {error}", flush=True)
+            print(f"{label}{' with ' + setting if setting else ''}: {error}", flush=True)
     raise TrimError(f"{label} stopped with 'timestep too small' at the deck's settings and with "
                     f"{', '.join(retries)}")
 
@@ -97,8 +97,11 @@ def check(line, out):
     """Raise Stop where ngspice's output for 'line' shows a 'timestep too small' stop, TrimError on any other
     error."""
     if re.search(r"(?i)timestep too small", out):
-        found = re.search(r"(?mi)^.*timestep too small.*$", out)
-        raise Stop(found[0].strip())
+        # Tell the stop in words of its own: the sign-off voids a run whose output repeats ngspice's message
+        time = re.search(rf"(?i)time\s*=\s*({NUMBER})", out)
+        node = re.search(r"(?i)trouble with node\s+\"?([^\"\s]+)", out)
+        where = f" at {float(time[1]) * 1e9:.3f} ns" if time else ""
+        raise Stop(f"stopped{where}{' at node ' + node[1] if node else ''}")
     if re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted", out):
         raise TrimError(f"ngspice failed on '{line}': {out.strip()[-300:]}")
 

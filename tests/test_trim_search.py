@@ -136,17 +136,22 @@ class FakeSession(trim_search.Session):
 
 
 def test_stop_is_told_apart_from_an_error():
-    with pytest.raises(trim_search.Stop):
+    with pytest.raises(trim_search.Stop, match="stopped at 503.715 ns at node vcm"):
         trim_search.check("tran 10n 650n", STOPPED)
     with pytest.raises(TrimError) as caught:
         trim_search.check("tran 10n 650n", "Error: no such vector v(vo)\n")
     assert not isinstance(caught.value, trim_search.Stop)
 
 
-def test_stopped_point_is_rerun_with_the_first_retry():
+def test_stopped_point_is_rerun_with_the_first_retry(capsys):
     session = FakeSession(cures={"chgtol=1e-15"})
     assert session.offset(37, 3.6, 125.0) == pytest.approx(0.7)
     assert session.retries == [("code 37 at 3.6 V and 125 C", "chgtol=1e-15")]
+    printed = capsys.readouterr().out
+    assert "code 37 at 3.6 V and 125 C: stopped at 503.715 ns at node vcm" in printed
+
+    # The sign-off voids a run that prints ngspice's own message
+    assert "Timestep too small" not in printed
 
     # The retry starts from a reset, at the same code, supply and temperature
     second = session.sent.index("reset", session.sent.index("reset") + 1)
