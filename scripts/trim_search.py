@@ -25,9 +25,12 @@ STOP = 0.65e-6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # A transient that stops with 'timestep too small' is run again at the same point, in the same session and so
-# with the same mismatch, at each of these settings in turn. Each one only tightens the deck's own step control
-# on the small junction charges of the kit's sg13_hv card, where Newton diverges at switching events.
-RETRIES = ("chgtol=1e-15", "chgtol=1e-16", "maxord=1")
+# with the same mismatch, at each of these settings in turn. Each one only tightens the deck's own step control.
+# Stops near 0.5 us (node vcm) are cured by chgtol 1e-15. Stops at the first steps (node xcore.xota.tail) are
+# not, at any tolerance, but are cured by a first step ten times shorter: ngspice takes a tenth of the print step
+# for it, so tstep=1n shortens it while the longest step stays 10 ns.
+STEP = "10n"
+RETRIES = ("chgtol=1e-15", "tstep=1n", "chgtol=1e-16", "maxord=1")
 
 
 class TrimError(Exception):
@@ -165,11 +168,14 @@ class Session:
         self.command(f"alterparam vdd={vdd}")
         self.command("reset")
         self.command(f"option temp={temp}")
+        step = STEP
         for option in (self.options, setting):
-            if option:
+            if option and option.startswith("tstep="):
+                step = option.split("=", 1)[1]
+            elif option:
                 self.command(f"option {option}")
         try:
-            out = self.command(f"tran 10n {STOP:g}")
+            out = self.command(f"tran {step} {STOP:g}" + (f" 0 {STEP}" if step != STEP else ""))
         finally:
             # reset clears the counters, so these are the point's own
             cost = self.send("rusage tranpoints trantime")

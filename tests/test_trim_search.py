@@ -123,6 +123,8 @@ class FakeSession(trim_search.Session):
         elif line.startswith("option temp"):
             self.temp = float(line.split("=")[1])
         elif line.startswith("tran"):
+            if line.split()[1] != trim_search.STEP:
+                self.settings.append(f"tstep={line.split()[1]}")
             if any(setting in self.cures for setting in self.settings):
                 return f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000\n\nNo. of Data Rows : 2050\n"
             return f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000\n\n" + STOPPED
@@ -163,8 +165,9 @@ def test_stopped_point_is_rerun_with_the_first_retry(capsys):
 def test_retries_run_in_their_fixed_order():
     session = FakeSession(cures={"maxord=1"})
     assert session.offset(20, 3.0, -40.0) == pytest.approx(0.7)
-    tried = [line for line in session.sent if line.startswith("option ") and "temp" not in line]
-    assert tried == ["option " + setting for setting in trim_search.RETRIES]
+    tried = [line for line in session.sent if line.startswith(("option chgtol", "option maxord", "tran"))]
+    assert tried == ["tran 10n 6.5e-07", "option chgtol=1e-15", "tran 10n 6.5e-07", "tran 1n 6.5e-07 0 10n",
+                     "option chgtol=1e-16", "tran 10n 6.5e-07", "option maxord=1", "tran 10n 6.5e-07"]
     assert session.retries[0][1] == "maxord=1"
 
 
@@ -177,7 +180,7 @@ def test_setting_for_every_transient_needs_no_retry():
 
 def test_point_that_stops_at_every_retry_fails():
     session = FakeSession(cures=set())
-    with pytest.raises(TrimError, match="at the deck's settings and with chgtol=1e-15, chgtol=1e-16, maxord=1") as caught:
+    with pytest.raises(TrimError, match="at the deck's settings and with chgtol=1e-15, tstep=1n, chgtol=1e-16, maxord=1") as caught:
         session.offset(32, 3.3, 27.0)
     assert not isinstance(caught.value, trim_search.Stop)
     assert session.sent.count("reset") == 1 + len(trim_search.RETRIES)
@@ -190,6 +193,13 @@ def test_garbled_value_after_a_retry_fails():
 
     # A garbled value is no stop, so no further retry is run
     assert session.sent.count("reset") == 2
+
+
+def test_stop_at_the_first_steps_is_rerun_with_a_shorter_first_step():
+    session = FakeSession(cures={"tstep=1n"})
+    assert session.offset(31, 3.3, 27.0) == pytest.approx(0.7)
+    assert session.retries == [("code 31 at 3.3 V and 27 C", "tstep=1n")]
+    assert session.sent[-4:-2] == ["tran 1n 6.5e-07 0 10n", "rusage tranpoints trantime"]
 
 
 def test_garbled_cost_fails():
