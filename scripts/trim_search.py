@@ -26,9 +26,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # A transient that stops with 'timestep too small' is run again at the same point, in the same session and so
 # with the same mismatch, at each of these settings in turn. Each one only tightens the deck's own step control.
-# Stops near 0.5 us (node vcm) are cured by chgtol 1e-15. Stops at the first steps (node xcore.xota.tail) are
-# not, at any tolerance, but are cured by a first step ten times shorter: ngspice takes a tenth of the print step
-# for it, so tstep=1n shortens it while the longest step stays 10 ns.
+# Stops near 0.5 us (node vcm) are cured by chgtol 1e-15. A stop at the first steps (node xcore.xota.tail) was
+# cured by no tolerance, but by a shorter first step: ngspice sizes the first step from the print step, so
+# tstep=1n shortens it while the longest step stays 10 ns.
 STEP = "10n"
 RETRIES = ("chgtol=1e-15", "tstep=1n", "chgtol=1e-16", "maxord=1")
 
