@@ -220,6 +220,57 @@ than the restarts cost, which is about 5 % of a run.
 Loosening a tolerance past the deck's own is never taken, even where it is faster, because the stops come sooner
 the looser the tolerances.
 
+Offset and start-up runs
+------------------------
+
+The offset search runs about 16 short transients (0.65 us each) of the integrator and the phase generator per
+mismatch sample, all in one ngspice session. These are too short for restarts, so a transient that stops is run
+again at the same point with a tighter setting. The settings were measured on one stopped point (ff_hot, sample 1,
+code 32, 3.3 V and 27 C), where an ordinary point takes about 2,050 time points and 15.6 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+     - Time points
+     - Transient analysis, s
+     - Offset, mV
+   * - the deck's own (reltol 1e-4)
+     - stopped at 503.7 ns, node vcm
+     - 1,494
+     - 27.9
+     -
+   * - chgtol 1e-15
+     - ran through
+     - 3,507
+     - 24.8
+     - -4.724
+   * - chgtol 1e-16
+     - ran through
+     - 4,955
+     - 33.8
+     - -4.718
+   * - maxord 1
+     - ran through
+     - 11,095
+     - 83.3
+     - -4.658
+   * - first step 1 ns (``tran 1n 0.65u 0 10n``)
+     - ran through
+     - 1,907
+     - 18.7
+     - -4.709
+
+The search retries at chgtol 1e-15, then with the 1 ns first step, then at chgtol 1e-16 and at maxord 1. The first
+step comes second because one point (tt, sample 4, code 31) stopped at its first steps at every tolerance and ran
+only with the shorter first step. The ten samples at ff_hot needed 14 retries, all cured by chgtol 1e-15
+(``signoff sim signoff/trident.toml offset --corner ff_hot --samples 10``).
+
+The start-up deck runs 8 us of the whole macro from a supply ramp with every node at 0 V, where no quiet instant
+exists to restart from. It runs at chgtol 1e-15, which ran every corner through at 1.5 to 1.9 times the CPU time of
+the default, where tt and ss_cold had stopped at 4.64 and 0.22 us.
+
 The bench's common-mode source
 ------------------------------
 
