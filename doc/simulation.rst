@@ -99,6 +99,16 @@ lines.
      - not recorded
      - 18
 
+Runs side by side
+-----------------
+
+A long run costs more CPU time when every core is busy. In a whole sign-off on commit cd44a83, stopped after
+20 minutes to raise the time-outs, eight ngspice runs shared the eight cores, and the 128-cycle runs went at 65 to
+79 CPU-s a microsecond over their first 11 to 17 us (ramp at tt 77, ss_cold 79, ss_hot 66, ff_hot 77, convert at
+tt 75, each counting its stopped segments), where a run alone had taken 61 to 66. At 79 CPU-s a microsecond a
+128-cycle run takes about 90 minutes, so the ramp and convert benches have 115-minute time-outs. The start-up
+runs took over 20 minutes each in the same sign-off.
+
 Tolerances of the macro decks
 -----------------------------
 
