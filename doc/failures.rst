@@ -286,6 +286,13 @@ Long runs in segments
    chgtol 1e-13 stopped every 0.05 to 1.8 us, and chgtol 1e-12 stopped before its next restart instant at
    every tolerance.
 
+Repeated times in a merged long run
+   The 128-cycle ramp at tt of a whole sign-off ended with 'merged time does not increase' after all its segments
+   had run. One segment's table held three rows at 2.88999257 us: as it recovered from a failed step, ngspice
+   accepted steps far below the 11 digits that wrdata prints. The merge now drops a row of a segment that is printed
+   at the time of the row before, and still fails where time runs back or a time repeats across a seam. Merged
+   again from the same segments, the ramp at tt gave 1.218 LSB.
+
 Start-up read from a long first cycle
    At reltol 1e-3 with KLU the start-up post at tt counted the P1 that rises with the supply, before the clock runs,
    as the start of a good 1 us cycle, and printed 0 cycles; it also stopped when the spare comparators' first

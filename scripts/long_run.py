@@ -99,7 +99,14 @@ def logic_state(names, row):
 
 def merge(pieces):
     """Join (rows, start, end) pieces of one table: each keeps its rows with start <= time < end."""
-    kept = [rows[(rows[:, 0] >= start) & (rows[:, 0] < end)] for rows, start, end in pieces]
+    kept = []
+    for rows, start, end in pieces:
+        rows = rows[(rows[:, 0] >= start) & (rows[:, 0] < end)]
+
+        # Drop rows of a segment that wrdata prints at the time of the row before: ngspice can accept steps far
+        # below the 11 digits that wrdata prints as it recovers from a failed step
+        repeated = np.concatenate([[False], np.diff(rows[:, 0]) == 0])
+        kept.append(rows[~repeated])
     merged = np.concatenate(kept)
     if np.any(np.diff(merged[:, 0]) <= 0):
         raise LongRunError("merged time does not increase")

@@ -76,6 +76,26 @@ def test_merge_takes_each_piece_up_to_the_next_seam():
     assert list(merged[:, 1]) == [0] * 8 + [1] * 7
 
 
+def test_merge_drops_rows_printed_at_one_time_within_a_segment():
+    first = np.column_stack([[0.0, 1.0, 2.0, 2.0, 2.0, 3.0, 4.0], np.zeros(7)])
+    second = np.column_stack([np.arange(3, 8.0), np.ones(5)])
+    merged = long_run.merge([(first, 0, 4), (second, 4, np.inf)])
+    assert list(merged[:, 0]) == [0, 1, 2, 3, 4, 5, 6, 7]
+
+
+def test_merge_with_a_repeated_time_across_a_seam_fails():
+    first = np.column_stack([np.arange(0, 10.0), np.zeros(10)])
+    second = np.column_stack([np.arange(6, 15.0), np.ones(9)])
+    with pytest.raises(LongRunError):
+        long_run.merge([(first, 0, 9), (second, 8, np.inf)])
+
+
+def test_merge_with_time_running_back_in_a_segment_fails():
+    first = np.column_stack([[0.0, 1.0, 3.0, 2.0, 4.0], np.zeros(5)])
+    with pytest.raises(LongRunError):
+        long_run.merge([(first, 0, np.inf)])
+
+
 def test_merge_with_overlapping_cuts_fails():
     first = np.column_stack([np.arange(0, 10.0), np.zeros(10)])
     second = np.column_stack([np.arange(6, 15.0), np.ones(9)])
