@@ -234,3 +234,5 @@ is closed here; rows 19 to 23 and 25 change the integrator and its benches and a
      - The ``stop_repro`` bench (12 of 12 runs of one hv_dff stop with the card as shipped, 0 of 12 with the
        junction resistors at zero in a diagnostic copy, tt, schematic; see Simulation of the whole macro); the
        README's CPU table, with the stops and CPU-s a microsecond that each 128-cycle run of the sign-off prints.
+       In the whole sign-off on commit ac4a48b the ramp ran to its end at every corner (4 to 22 stops recovered,
+       65.6 to 76.2 CPU-s a microsecond, schematic), and every offset sample and start-up corner gave its figure.

@@ -31,12 +31,12 @@ sign-off run holds them to the specification.
 | Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +3.4 and +1.9 mV at ff_hot, +2.0 and -0.4 mV at tt | -0.4 mV | `settle` on the phase generator | the up step is 0.28 % over at ff_hot |
 | Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -1.76 mV at ss_cold (-1.11 at tt) | -1.46 mV | `settle` (`wrap_even_mv`) on the phase generator | missed at every corner |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 46.5 at ff_hot (39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot) | -1.5 uVrms | `noise` (across the departing capacitor), four corners | missed at ff_hot |
-| Offset after trim, code held over supply and temperature | ≤ 2 mV | 1.417 mV at ff_hot (3.6 V, -40 C); 0.885 to 1.417 mV over the 10 samples at ff_hot, 0.705 to 1.264 mV over 8 samples at tt and ss_hot | 0.583 mV | `offset`, 10 samples at ff_hot, samples 1 to 5 at tt and 1 to 3 at ss_hot (`signoff sim`, the final search script) | met in these runs |
-| Offset before trim | reported | 13.19 mV at ff_hot (sample 2) | | `offset`, as above | reported |
-| Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at the four corners (`signoff sim`, chgtol 1e-15) | met in these runs |
-| Ramp error, every corner | ≤ 1.5 LSB | 1.17 LSB at ss_cold, 1.16 LSB at ff_hot | 0.33 LSB | `ramp` at ss_cold and ff_hot in segments, run to their end with no time-out (design review, row 24); tt and ss_hot had no figure before | open until the sign-off's own runs |
-| Flash reading against the taps below VO (budget) | within one unit | exact in all 128 cycles at tt, VO kicked 4.48 mV at most; exact in all 24 cycles at each corner (13 to 16 codes a corner), VO kicked 4.49 mV at most (ff_hot) | none off | `convert` at tt in the whole CI run on commit ba37353, `flash_reading.py`; the ramp deck cut by hand to 24 cycles (the same ±0.55 V over 12 us), four corners | shown at every corner over part of the codes |
-| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB (at 38.05 us), 0.428 LSB rms, over 128 outputs | 0.486 LSB | `convert` at tt in the whole CI run on commit ba37353 | met |
+| Offset after trim, code held over supply and temperature | ≤ 2 mV | 1.417 mV at ff_hot (sample 3, 3.6 V, -40 C); 0.798 to 1.264 mV at tt, 0.669 to 1.392 at ss_hot, 0.885 to 1.417 at ff_hot | 0.583 mV | `offset`, 10 samples at each of tt, ss_hot and ff_hot in the whole sign-off on commit ac4a48b, each stopped point retried (doc/simulation.rst) | met |
+| Offset before trim | reported | 13.19 mV at ff_hot (sample 2); 0.085 to 13.19 mV over the 30 samples | | `offset`, as above | reported |
+| Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at the four corners (chgtol 1e-15) in the whole sign-off on commit ac4a48b | met |
+| Ramp error, every corner | ≤ 1.5 LSB | 1.218 LSB at tt (1.170 at ss_cold, 0.915 at ss_hot, 1.157 at ff_hot) | 0.282 LSB | `ramp` at the four corners in the whole sign-off on commit ac4a48b; the tt figure merged again from that run's own segments with the mended merge, since the run itself ended with 'merged time does not increase' (design failures) | met |
+| Flash reading against the taps below VO (budget) | within one unit | one unit low in one cycle at tt and at ss_cold, exact in every other cycle of the four 128-cycle ramps and the convert; VO kicked 4.70 mV at most (ff_hot) | none beyond one unit | `ramp` at the four corners and `convert` at tt in the whole sign-off on commit ac4a48b, `flash_reading.py` | met |
+| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB, over 128 outputs | 0.486 LSB | `convert` at tt in the whole sign-off on commit ac4a48b | met |
 | Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | 0.493 mA | `convert` at tt, as above | met |
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
@@ -95,12 +95,16 @@ Each ngspice run uses one thread on one core. The largest deck is the whole macr
 A 128-cycle run is 137 clocked cycles (68.5 us) with its start, in segments at reltol 2e-3 with KLU and trtol 1
 (schematic). Each run prints its own stops, CPU-s a microsecond and time points a cycle when it ends:
 
-| Corner | Before: stops, CPU-s a microsecond, run | After: stops, CPU-s a microsecond, run |
+| Corner | Before: stops, CPU-s a microsecond, run | After: stops, CPU-s a microsecond, time points a cycle, run |
 |---|---|---|
-| tt | 20 stops, 65.8 (4,504 CPU-s), `convert` in the whole CI run on commit ba37353 | the whole CI run of this change |
-| ss_cold | 22 stops, 68.8 (78.5 CPU-minutes), `ramp` run to its end with no time-out (design review, row 24) | the whole CI run of this change |
-| ss_hot | no run finished: 57.2 of 68.5 us in the 60-minute limit, about 63, `ramp` in the whole CI run on commit ba37353 | the whole CI run of this change |
-| ff_hot | 18 stops, 67.7 (77.3 CPU-minutes), `ramp` run to its end with no time-out (design review, row 24) | the whole CI run of this change |
+| tt | 20 stops, 65.8 (4,504 CPU-s), `convert` in the whole CI run on commit ba37353 | `convert`: 20 stops, 73.4 (5,024 CPU-s), 1,369; `ramp`: 18 stops, 76.2 (5,218 CPU-s), not printed, since the run ended at its merge |
+| ss_cold | 22 stops, 68.8 (78.5 CPU-minutes), `ramp` run to its end with no time-out (design review, row 24) | `ramp`: 22 stops, 75.7 (5,185 CPU-s), 1,373 |
+| ss_hot | no run finished: 57.2 of 68.5 us in the 60-minute limit, about 63, `ramp` in the whole CI run on commit ba37353 | `ramp`: 4 stops, 65.6 (4,497 CPU-s), 1,274 |
+| ff_hot | 18 stops, 67.7 (77.3 CPU-minutes), `ramp` run to its end with no time-out (design review, row 24) | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 |
+
+The after figures come from the whole sign-off on commit ac4a48b, with all eight cores busy, and count every
+segment that was tried. The same runs alone take less CPU time (about 61 to 66 CPU-s a microsecond), so the rise
+from before to after is the load of the machine, not the circuit, which this change did not alter.
 
 A 4-cycle convert at tt takes 925 accepted time points a clocked cycle and 50 to 54 CPU-s a microsecond (three
 identical runs side by side, `make convert CYCLES=4`). The flash sets about 80 % of the cost of every point, so
@@ -121,5 +125,9 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `stop_repro` | 190 CPU-s at tt | none, design bench |
 | `phasegen` | 83 s | none, design bench |
 
-The last whole `bash .ci/run` before this change, on commit ba37353, took 76 minutes 50 s on 8 cores, with the four
-ramp corners stopped at their 60-minute limit.
+A whole `bash .ci/run` on a clean clone with an empty HOME, on commit ac4a48b, took 94 minutes 9 s on 8 cores and
+728 CPU-minutes of user time, against the 200 CPU-minutes that the plan allows a sign-off. It ended `SIGNOFF FAIL`
+with 90 tests passed, because the ramp at tt ended with 'merged time does not increase' after all its segments had
+run (design failures, "Repeated times in a merged long run"). The merge was mended in the next commit and gave
+1.218 LSB from that run's own segments; every other row not in `signoff/pending` passed. The run before this
+change, on commit ba37353, took 76 minutes 50 s, with the four ramp corners stopped at their 60-minute limit.
