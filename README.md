@@ -103,12 +103,13 @@ A 128-cycle run is 137 clocked cycles (68.5 us) with its start, in segments at r
 | ff_hot | 18 stops, 67.7 (77.3 CPU-minutes), `ramp` run to its end with no time-out (design review, row 24) | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 |
 
 The after figures come from the whole sign-off on commit ac4a48b, with all eight cores busy, and count every
-segment that was tried. The same runs alone take less CPU time (about 61 to 66 CPU-s a microsecond), so the rise
-from before to after is the load of the machine, not the circuit, which this change did not alter.
+segment that was tried. Whole-macro runs with fewer beside them took 61 to 66 CPU-s a microsecond before this
+change, and the circuit did not change, so the rise is taken to come from the machine's load (not measured alone).
 
 A 4-cycle convert at tt takes 925 accepted time points a clocked cycle and 50 to 54 CPU-s a microsecond (three
-identical runs side by side, `make convert CYCLES=4`). The flash sets about 80 % of the cost of every point, so
-the 25 CPU-minutes that the plan allows a 128-cycle run need a flash at about a fifth of its cost today. Three
+identical runs side by side, `make convert CYCLES=4`), against about 1,000 a cycle read from 4 us of a
+whole-macro run at tt before this change (design review, row 24). The flash sets about 80 % of the cost of every
+point (15-cycle runs at tt with and without the flash: 69 against 12.7 CPU-s a cycle), so the 25 CPU-minutes that the plan allows a 128-cycle run need a flash at about a fifth of its cost today. Three
 changes to the flash were measured and none was taken (design failures, "Flash cost per cycle"), so the plan's
 figure stays open in `signoff/pending`. The stops, their cause and the settings tried are described in
 `doc/simulation.rst`.
