@@ -78,7 +78,5 @@ CL30 t30 0 5f
 CLD clkd 0 5f
 
 * logic reset, released once the phases run; a segment that restarts later loads the logic's registers instead
+* The logic itself is included by the benches that read it (benches/logic_cosim.inc).
 VRST rst 0 pwl({-tshift} 0 {2u-tshift} 0 {2.002u-tshift} {vddd})
-
-* logic
-.include $ROOT/benches/logic_cosim.inc

@@ -4,6 +4,7 @@
 .include $ROOT/cells/flash.spice
 .include $ROOT/cells/trident.spice
 .include $ROOT/benches/macro_harness.inc
+.include $ROOT/benches/logic_cosim.inc
 
 * ramp from t0 over 128 cycles
 .param t0=3.25u
@@ -11,7 +12,7 @@
 VINR vin_src 0 pwl({-tshift} 0 {tramp-tshift} {vdd/2-0.55} {t0-tshift} {vdd/2-0.55} {t0+64u-tshift} {vdd/2+0.55})
 RSRC vin_src vin 500
 
-.save v(vin) v(vcm) v(vrp) v(vrn) v(xdut.p1e) v(xdut.p2) v(xdut.stf) v(xdut.vo) v(clkd) i(vdda)
+.save v(vin) v(vin_src) v(vcm) v(vrp) v(vrn) v(xdut.p1e) v(xdut.p2) v(xdut.stf) v(xdut.vo) v(clkd) i(vdda)
 .save v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(ovr)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .save v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
@@ -73,7 +74,7 @@ let ones = ones + (v(t30) gt half)
 
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vin vcm vrp vrn p1e clkd y0 y1 y2 y3 y4 y5 ovr idda
+wrdata waves.txt vin vin_src vcm vrp vrn p1e clkd y0 y1 y2 y3 y4 y5 ovr idda
 wrdata flash.txt vo vrp vrn stf clkd p2 ones
 rusage time totiter traniter tranpoints tranaccept tranrej
 .endc

@@ -56,17 +56,23 @@ XC2C VX VO cap_cmim w=12.91u l=12.91u
 XC2D VX VO cap_cmim w=12.91u l=12.91u
 
 * C3, two anti-parallel halves
-* Units are 1.6 % small, because half the 32 fF on the plate that joins VX adds to every wrap step
-XC3A C3A C3B cap_cmim w=12.805u l=12.805u
-XC3B C3A C3B cap_cmim w=12.805u l=12.805u
-XC3C C3B C3A cap_cmim w=12.805u l=12.805u
-XC3D C3B C3A cap_cmim w=12.805u l=12.805u
+* Units are 1.4 % small, because half the 32 fF on the plate that joins VX adds to every wrap step
+XC3A C3A C3B cap_cmim w=12.82u l=12.82u
+XC3B C3A C3B cap_cmim w=12.82u l=12.82u
+XC3C C3B C3A cap_cmim w=12.82u l=12.82u
+XC3D C3B C3A cap_cmim w=12.82u l=12.82u
 
-* C3D, the dummy that joins VX in a cycle with no wrap
-XC4A C4A C4B cap_cmim w=12.91u l=12.91u
-XC4B C4A C4B cap_cmim w=12.91u l=12.91u
-XC4C C4B C4A cap_cmim w=12.91u l=12.91u
-XC4D C4B C4A cap_cmim w=12.91u l=12.91u
+* C3D, two halves that hold no charge
+* One half has both plates on VRP and the other both on VRN, so a cycle with no
+* wrap joins VX from VRP and VRN as the up and down wraps do, and no reference
+* charge rests on the halves' matching. Their join and dummy switches are C3's at
+* half width. Their precharge switches are 0.35 of full width, against C3's half:
+* each half's floating plates jump in common mode when P1 opens, unlike C3's, and
+* this size puts a no-wrap step midway between the up and down steps at every corner.
+XC4A C4PJ C4PC cap_cmim w=12.91u l=12.91u
+XC4B C4PC C4PJ cap_cmim w=12.91u l=12.91u
+XC4C C4NJ C4NC cap_cmim w=12.91u l=12.91u
+XC4D C4NC C4NJ cap_cmim w=12.91u l=12.91u
 
 * sampling, bottom plate opens first on P1E
 XS1A VIN C1L P1 P1B VDDA VSS tgate
@@ -77,8 +83,8 @@ XS2A C1L VCM P2 P2B VDDA VSS tgate
 XS2B C1R VX P2 P2B VDDA VSS tgate
 
 * C3 precharge across the reference
-XS3P C3A VRP P1 P1B VDDA VSS tgate
-XS3N C3B VRN P1 P1B VDDA VSS tgate
+XS3P C3A VRP P1 P1B VDDA VSS tgate_half
+XS3N C3B VRN P1 P1B VDDA VSS tgate_half
 
 * C3 flipped down onto VX on an up wrap
 XS3U1 C3A VX WUP WUPB VDDA VSS tgate
@@ -88,11 +94,24 @@ XS3U2 C3B VCM WUP WUPB VDDA VSS tgate
 XS3D1 C3B VX WDN WDNB VDDA VSS tgate
 XS3D2 C3A VCM WDN WDNB VDDA VSS tgate
 
-* C3D discharge and join
-XS4P C4A VCM P1 P1B VDDA VSS tgate
-XS4N C4B VCM P1 P1B VDDA VSS tgate
-XS4J1 C4A VX WNO WNOB VDDA VSS tgate
-XS4J2 C4B VCM WNO WNOB VDDA VSS tgate
+* C3D halves on VRP and VRN
+XS4PJ C4PJ VRP P1 P1B VDDA VSS tgate_precharge
+XS4PC C4PC VRP P1 P1B VDDA VSS tgate_precharge
+XS4NJ C4NJ VRN P1 P1B VDDA VSS tgate_precharge
+XS4NC C4NC VRN P1 P1B VDDA VSS tgate_precharge
+
+* C3D joined onto VX with no wrap
+XS4PJ3 C4PJ VX WNO WNOB VDDA VSS tgate_half
+XS4PC3 C4PC VCM WNO WNOB VDDA VSS tgate_half
+XS4NJ3 C4NJ VX WNO WNOB VDDA VSS tgate_half
+XS4NC3 C4NC VCM WNO WNOB VDDA VSS tgate_half
+
+* C3D's copies of the switches that C3 holds open on a wrap
+* They give each plate the junctions of C3's plates.
+XS4PJD C4PJ VCM VSS VDDA VDDA VSS tgate_half
+XS4PCD C4PC VX VSS VDDA VDDA VSS tgate_half
+XS4NJD C4NJ VCM VSS VDDA VDDA VSS tgate_half
+XS4NCD C4NC VX VSS VDDA VDDA VSS tgate_half
 
 * wrap decisions and enables
 XWRAP VO VRP VRN STW P3 P3B WUP WUPB WDN WDNB WNO WNOB VDDA VSS wrapgate
@@ -104,7 +123,9 @@ XCP1L C1L VSS cparasitic c=15f
 XCP1R C1R VSS cparasitic c=10f
 XCP3A C3A VSS cparasitic c=15f
 XCP3B C3B VSS cparasitic c=15f
-XCP4A C4A VSS cparasitic c=15f
-XCP4B C4B VSS cparasitic c=15f
+XCP4PJ C4PJ VSS cparasitic c=7.5f
+XCP4PC C4PC VSS cparasitic c=7.5f
+XCP4NJ C4NJ VSS cparasitic c=7.5f
+XCP4NC C4NC VSS cparasitic c=7.5f
 
 .ends integrator

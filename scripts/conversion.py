@@ -20,6 +20,14 @@ def output_codes(table, times):
     return np.where(code >= 1 << (BITS - 1), code - (1 << BITS), code)
 
 
+def mean_over_time(time, wave, begin, end):
+    """Time average of a wave from begin to end; a mean over rows would weigh the dense points of every edge."""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    values = np.interp(points, time, wave)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (end - begin))
+
+
 def conversion_error(table, start):
     """(error in LSB for each output, the output times) for outputs clocked after start.
 
@@ -27,6 +35,9 @@ def conversion_error(table, start):
     that C1 had sampled before that P1 began. The logic's output is its difference from the reading before, so it
     holds the input of the last P1E fall at least half a cycle before the edge. That pairing holds whichever side
     of the edge the concurrent P1E fall lies.
+
+    x is read at the source (vin_src), ahead of the source resistance, because the P1E edge kicks the pin itself
+    through C1 for about 100 ps.
     """
     time = column(table, "time")
     clkd, p1e = column(table, "clkd"), column(table, "p1e")
@@ -41,8 +52,8 @@ def conversion_error(table, start):
     slot = np.searchsorted(samples, edges - 0.5 * period, side="right") - 1
     if np.any(slot < 0):
         raise WaveError("a CLKD edge has no P1E fall half a cycle before it")
-    lsb = np.mean(column(table, "vrp") - column(table, "vrn")) / 32.0
-    x = (sample(time, column(table, "vin"), samples[slot]) - sample(time, column(table, "vcm"), samples[slot])) / lsb
+    lsb = mean_over_time(time, column(table, "vrp") - column(table, "vrn"), samples[slot[0]], held[-1]) / 32.0
+    x = (sample(time, column(table, "vin_src"), samples[slot]) - sample(time, column(table, "vcm"), samples[slot])) / lsb
     y = output_codes(table, held)
     return y - x, held
 

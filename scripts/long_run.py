@@ -160,14 +160,18 @@ class Segments:
         return text.replace("$ROOT", root)
 
     def _link_logic(self, body):
-        """ngspice lowers the case of a path in sim_args, so link the compiled logic into the run's folder."""
+        """Link the compiled logic into the run's folder and name it from each segment's folder by a relative
+        path, since ngspice lowers the case of a path in sim_args."""
 
         def link(match):
+            image = match[2]
+            if not os.path.isfile(image):
+                raise LongRunError(f"{image}: the compiled logic is missing (make rtl)")
             place = os.path.join(self.folder, "logic.vvp")
             if os.path.lexists(place):
                 os.remove(place)
-            os.symlink(match[2], place)
-            return f'{match[1]}{place}"__LOGIC_ARGS__'
+            os.symlink(os.path.abspath(image), place)
+            return f'{match[1]}../logic.vvp"__LOGIC_ARGS__'
 
         linked = re.sub(r'(?im)^(\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*")([^"]+)"', link, body)
         if "__LOGIC_ARGS__" not in linked:
@@ -220,7 +224,7 @@ def log_errors(log):
     after_stop = ("timestep too small", "simulation(s) aborted", "error: incomplete or empty netlist",
                   'or no ".plot", ".print", or ".fourier" lines in batch mode', "no simulations run")
     return [line.strip() for line in log.splitlines()
-            if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted", line, re.I)
+            if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted|unable to open", line, re.I)
             and not any(part in line.lower() for part in after_stop)]
 
 

@@ -14,25 +14,31 @@ def square(time, rise, fall, period=PERIOD, high=3.3, edge=1e-9):
     return high * (up - down)
 
 
-def converter_table(path, inputs, errors=None, lag=1, vcm=1.65, clkd_rise=167e-9):
+def converter_table(path, inputs, errors=None, lag=1, vcm=1.65, clkd_rise=167e-9, dip=0.0, reference_kick=0.0):
     """A run of the macro whose output after each CLKD edge is the input sampled lag cycles before, plus errors.
 
-    Input n steps onto VIN late in cycle n - 1, so that C1 samples it at the P1E fall of cycle n.
+    Input n steps onto the source late in cycle n - 1, so that C1 samples it at the P1E fall of cycle n. The pin
+    VIN follows the source, less a dip of the given depth for 100 ps around the middle of each P1E fall, where
+    the edge kicks the pin through C1. VRP rises by reference_kick over the same 100 ps.
     """
     cycles = len(inputs)
     errors = np.zeros(cycles) if errors is None else np.asarray(errors, dtype=float)
-    time = np.arange(0, cycles * PERIOD, 1e-9)
+    coarse = np.arange(0, cycles * PERIOD, 1e-9)
+    fine = (np.arange(cycles)[:, None] * PERIOD + np.arange(150e-9, 151e-9, 10e-12)[None, :]).ravel()
+    time = np.unique(np.round(np.concatenate([coarse, fine]), 15))
     p1e = square(time, 5e-9, 150e-9)
     clkd = square(time, clkd_rise, clkd_rise + 166e-9, high=1.2)
     index = np.clip(np.floor((time - 400e-9) / PERIOD).astype(int) + 1, 0, cycles - 1)
-    vin = vcm + np.asarray(inputs)[index]
+    source = vcm + np.asarray(inputs)[index]
+    kicked = np.abs(np.mod(time, PERIOD) - 150.5e-9) <= 50e-12 + 1e-15
+    vin = source - dip * kicked
     output = np.zeros(cycles, dtype=int)
     for n in range(cycles):
         if n - lag >= 0:
             output[n] = int(np.round(inputs[n - lag] / LSB + errors[n]))
     cycle = np.floor((time - clkd_rise - 0.5e-9) / PERIOD).astype(int)
     codes = np.where(cycle >= 0, output[np.clip(cycle, 0, cycles - 1)], 0)
-    columns = {"time": time, "vin": vin, "vcm": np.full_like(time, vcm), "vrp": np.full_like(time, vcm + 0.6),
+    columns = {"time": time, "vin": vin, "vin_src": source, "vcm": np.full_like(time, vcm), "vrp": vcm + 0.6 + reference_kick * kicked,
                "vrn": np.full_like(time, vcm - 0.6), "p1e": p1e, "clkd": clkd}
     for bit in range(6):
         columns[f"y{bit}"] = ((codes & 63) >> bit & 1).astype(float)

@@ -114,3 +114,27 @@ def test_pairing_one_cycle_early_is_seen(tmp_path, clkd_rise):
     converter_table(tmp_path / "w.txt", inputs, lag=2, clkd_rise=clkd_rise)
     error, _ = conversion.conversion_error(read_table(tmp_path / "w.txt"), 3 * PERIOD)
     assert np.max(np.abs(error)) > 3
+
+
+def test_kick_on_the_pin_leaves_x_unchanged(tmp_path):
+    inputs = ramp(64)
+    converter_table(tmp_path / "clean.txt", inputs)
+    converter_table(tmp_path / "kicked.txt", inputs, dip=15e-3)
+    kicked = read_table(tmp_path / "kicked.txt")
+    clean, _ = conversion.conversion_error(read_table(tmp_path / "clean.txt"), 2 * PERIOD)
+    error, _ = conversion.conversion_error(kicked, 2 * PERIOD)
+    assert np.array_equal(error, clean)
+
+    # check that the pin itself carries the 15 mV dip at the P1E fall
+    time, pin, source = kicked["time"], kicked["vin"], kicked["vin_src"]
+    at_fall = np.abs(np.mod(time, PERIOD) - 150.5e-9) < 1e-12
+    assert np.allclose(source[at_fall] - pin[at_fall], 15e-3)
+
+
+def test_lsb_is_a_mean_over_time(tmp_path):
+    inputs = ramp(64)
+    converter_table(tmp_path / "clean.txt", inputs)
+    converter_table(tmp_path / "kicked.txt", inputs, reference_kick=0.5)
+    clean, _ = conversion.conversion_error(read_table(tmp_path / "clean.txt"), 2 * PERIOD)
+    error, _ = conversion.conversion_error(read_table(tmp_path / "kicked.txt"), 2 * PERIOD)
+    assert np.max(np.abs(error - clean)) < 2e-3

@@ -148,6 +148,7 @@ def test_log_errors_pass_the_stop_but_not_other_errors():
             '       or no ".plot", ".print", or ".fourier" lines in batch mode;\nno simulations run!\n')
     assert long_run.log_errors(stop) == []
     assert long_run.log_errors(stop + "Error: unknown subckt: xdut\n") == ["Error: unknown subckt: xdut"]
+    assert long_run.log_errors("Unable to open input file ../logic.vvp\n") == ["Unable to open input file ../logic.vvp"]
 
 
 def restart_deck(tmp_path, codes):
@@ -170,7 +171,7 @@ def restart_deck(tmp_path, codes):
     return deck
 
 
-def run_segments(tmp_path, deck, name, length, image):
+def start_segments(tmp_path, deck, name, length, image):
     folder = tmp_path / name
     folder.mkdir()
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
@@ -181,15 +182,35 @@ def run_segments(tmp_path, deck, name, length, image):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
     done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "long_run.py"), str(deck), "--length", str(length),
                            "--tables", "waves.txt"], env=environment, capture_output=True, text=True, timeout=300)
+    return done, folder
+
+
+def run_segments(tmp_path, deck, name, length, image):
+    done, folder = start_segments(tmp_path, deck, name, length, image)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout, np.loadtxt(folder / "waves.txt", skiprows=1)
+
+
+def compile_logic(image):
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "rtl/therm_count.sv", "rtl/differentiator.sv",
+                    "rtl/trident_cosim.sv"], cwd=ROOT, check=True, capture_output=True)
+
+
+def check_outputs(table, codes):
+    """y after each CLKD edge against the steps of the codes."""
+    for cycle in range(2, len(codes)):
+        at = cycle * 500e-9 + 400e-9
+        row = table[np.argmin(np.abs(table[:, 0] - at))]
+        value = sum(int(row[1 + bit] > 0.5) << bit for bit in range(6))
+        value = value - 64 if value >= 32 else value
+        step = (codes[cycle] - codes[cycle - 1]) % 32
+        assert value == (step - 32 if step >= 16 else step), f"cycle {cycle}"
 
 
 def test_restarted_segments_keep_the_logic_and_the_waves(tmp_path):
     codes = [0, 3, 9, 14, 20, 27, 1, 6, 2, 30, 25, 25]
     image = tmp_path / "cosim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "rtl/therm_count.sv", "rtl/differentiator.sv",
-                    "rtl/trident_cosim.sv"], cwd=ROOT, check=True, capture_output=True)
+    compile_logic(image)
     deck = restart_deck(tmp_path, codes)
     log, split = run_segments(tmp_path, deck, "split", 1.3e-6, image)
     assert len(re.findall(r"(?m)^seg\d\d: ", log)) >= 4
@@ -200,12 +221,23 @@ def test_restarted_segments_keep_the_logic_and_the_waves(tmp_path):
     _, whole = run_segments(tmp_path, deck, "whole", 1.0, image)
     # y after each CLKD edge, in both runs, against the steps of the codes
     for table in (split, whole):
-        for cycle in range(2, len(codes)):
-            at = cycle * 500e-9 + 400e-9
-            row = table[np.argmin(np.abs(table[:, 0] - at))]
-            value = sum(int(row[1 + bit] > 0.5) << bit for bit in range(6))
-            value = value - 64 if value >= 32 else value
-            step = (codes[cycle] - codes[cycle - 1]) % 32
-            assert value == (step - 32 if step >= 16 else step), f"cycle {cycle}"
+        check_outputs(table, codes)
     # the RC node runs on across the restarts
     assert np.max(np.abs(np.interp(whole[:, 0], split[:, 0], split[:, 8]) - whole[:, 8])) < 2e-3
+
+
+def test_logic_runs_from_a_folder_with_capital_letters(tmp_path):
+    codes = [0, 3, 9, 14, 20, 27, 1, 6]
+    place = tmp_path / "CheckOut"
+    place.mkdir()
+    image = place / "Logic.vvp"
+    compile_logic(image)
+    log, table = run_segments(place, restart_deck(place, codes), "Run", 1.0, image)
+    assert "unable to open" not in log.lower()
+    check_outputs(table, codes)
+
+
+def test_missing_logic_stops_the_run(tmp_path):
+    done, _ = start_segments(tmp_path, restart_deck(tmp_path, [0, 3, 9, 14]), "run", 1.0, tmp_path / "none.vvp")
+    assert done.returncode != 0
+    assert "compiled logic is missing" in done.stdout + done.stderr
