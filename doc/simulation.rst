@@ -109,6 +109,117 @@ tt 75, each counting its stopped segments), where a run alone had taken 61 to 66
 128-cycle run takes about 90 minutes, so the ramp and convert benches have 115-minute time-outs. The start-up
 runs took over 20 minutes each in the same sign-off.
 
+Where a long run's time goes
+----------------------------
+
+These figures come from 4-cycle converts at tt, run two at a time, and from fixed windows. The converts ran
+``scripts/long_run.py`` on copies of the convert deck, as the ``convert`` bench does. A window is one restarted
+segment of such a run (the restart at 3.2512 us of the run with a 20 ns longest step, 2.5 us long,
+``.param lseg=2.5e-06``) run again by hand with one setting changed. A window starts from the same state every time and runs the same steps, so its
+Newton iterations compare settings exactly. CPU time cannot do this on the shared machine: two windows with
+identical iteration counts took 170.4 and 161.0 CPU-s.
+
+.. list-table:: 4-cycle converts at tt
+   :header-rows: 1
+
+   * - Run
+     - Stops
+     - CPU-s
+     - CPU-s a microsecond
+     - Time points a cycle
+     - err_lsb
+   * - the deck as it stands
+     - 1
+     - 404
+     - 62.1
+     - 1,213
+     - 0.603
+   * - longest step 10 ns
+     - 2
+     - 446
+     - 68.7
+     - 1,239
+     - 0.609
+   * - longest step 20 ns
+     - 3
+     - 454
+     - 69.9
+     - 1,216
+     - 0.610
+   * - reset and sine 1 us earlier
+     - 1
+     - 315
+     - 57.3
+     - 1,213
+     - 0.601
+
+Every run gave y 1, 1, 2, 3 and flash readings 17, 19, 22, 25. Note that err_lsb moves with the time points even
+where the waves agree. ``scripts/conversion.py`` takes the LSB from the mean of VRP minus VRN over the table's rows,
+and that mean went from 1181.3 to 1182.6 mV over the three runs with a 5, 10 and 20 ns longest step, where its
+mean over time was 1150.906 mV in each.
+
+.. list-table:: Windows of 5 cycles from 3.2512 us, tt
+   :header-rows: 1
+
+   * - Setting
+     - Newton iterations
+     - Accepted points
+     - Rejected points
+     - CPU-s
+     - Readings
+   * - the deck as it stands (``tran 5n``, so the longest step is 5 ns)
+     - 25,810
+     - 4,532
+     - 1,761
+     - 170.4
+     - flash readings 15, 16, 17, 19 and y 0, 1, 1
+   * - ``.option maxord=3``
+     - 25,810
+     - 4,532
+     - 1,761
+     - 161.0
+     - identical to the deck's run
+   * - longest step 20 ns (``tran 5n tstop 0 20n``)
+     - 26,478
+     - 4,396
+     - 1,746
+     - 162.7
+     - the same readings, VO at each strobe within 0.021 mV
+   * - longest step 10 ns
+     - stopped at 1.47 us
+     - 2,617 up to the stop, against 2,675 for the deck
+     -
+     -
+     -
+
+A longer largest step saves few points, and it costs Newton iterations. Of the points in a cycle, 64 % have steps
+of 10 to 100 ps, in bursts within 20 ns after each rising CLK edge (about 200 points each) and after each falling
+edge (40 to 90). Steps at the 5 ns ceiling are only 5 % of the points, in the quiet stretches between edges. With a
+20 ns ceiling those stretches take fewer points, but each larger step needs more iterations, and the window took
+2.6 % more iterations for 3 % fewer points. A transient iteration limit of 30 (``itl4=30``) gave a run identical to
+the deck's up to its first stop (16,589 iterations in both), so no time point in that span needed more than ten
+iterations. Every rejected point is rejected for its truncation error.
+
+Each segment that a long run tries repeats the reading of the netlist (about 3 s) and an operating point from the
+``.ic`` lines (13 iterations, 1.4 s). A stop costs more than that. The stopped point itself takes about 1,200
+iterations (the last point of a segment that stops), and the segment that follows repeats the simulated time from
+its restart instant to the stop. That is about 50 ns for a stop after a rising CLK edge where CLKD stays low, and
+about 220 ns for a stop after the rising CLK edge at which CLKD falls, because CLKD is high at the quiet instant
+just before that edge. Four of the seven stops in the 4-cycle runs fell 0 to 12 ns after that edge. The saved
+state of every circuit node (about 720 vectors) makes ``state.raw`` 11 to 33 MB a segment, and reading the netlist
+and writing every file took 3.3 s of a 171 s window.
+
+The first judged output comes 4.25 us after the start, so the preamble is 6.2 % of a 128-cycle run. It does not
+settle in that time. VO before each strobe still fell by 0.7 to 5.8 mV a cycle in the five cycles before the sine
+starts at 3.25 us. A 4-cycle convert with the reset and the sine 1 us (two cycles) earlier gave the same y and
+flash readings, but VO stood 6.2 mV higher before every strobe, a sixth of an LSB. It would save 1.5 % of a run,
+and a 128-cycle run could read differently, so it was not taken.
+
+No change above saves 5 % of a run with the readings unchanged. Counted from the parts measured above, each stop
+costs about 22 CPU-s (the stopped point, the repeated time and the restart), which is about 9 % of a 128-cycle run
+with 20 stops. A restart allowed with CLKD high would save about 3 % of such a run. That is an estimate and has
+not been run, and it needs the logic to ignore the CLKD edge that it sees as a restart begins.
+
 Tolerances of the macro decks
 -----------------------------
 
