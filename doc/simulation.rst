@@ -212,7 +212,7 @@ and writing every file took 3.3 s of a 171 s window.
 The first judged output comes 4.25 us after the start, so the preamble is 6.2 % of a 128-cycle run. It does not
 settle in that time. VO before each strobe still fell by 0.7 to 5.8 mV a cycle in the five cycles before the sine
 starts at 3.25 us. A 4-cycle convert with the reset and the sine 1 us (two cycles) earlier gave the same y and
-flash readings, but VO stood 6.2 mV higher before every strobe, a sixth of an LSB. It would save 1.5 % of a run,
+flash readings, but VO stood 6.2 mV higher before every strobe of the sine, a sixth of an LSB. It would save 1.5 % of a run,
 and a 128-cycle run could read differently, so it was not taken.
 
 No change above saves 5 % of a run with the readings unchanged. Counted from the parts measured above, each stop
