@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CYCLES ?= 128
 
-.PHONY: all rtl test signoff pending check convert clean FORCE
+.PHONY: all rtl test signoff pending check convert settle-mismatch clean FORCE
 
 all: rtl
 
@@ -38,6 +38,10 @@ check: test
 # Run the converter at the typical corner and print its figures (make convert CYCLES=16 for a short run)
 convert: rtl
 	signoff sim signoff/trident.toml convert --corner tt
+
+# Run settle over ten mismatch seeds at tt, a design run that the sign-off leaves out (about 2 CPU-hours)
+settle-mismatch:
+	signoff sim signoff/design/settle_mismatch.toml settle --corner tt --samples 10 -j 2 --out build/signoff/settle_mismatch
 
 clean:
 	rm -rf build

@@ -9,9 +9,11 @@
 .param tslot3=1000n
 
 * input, one level a cycle, changed inside P3 so that the next P1 samples it
-* From VO = VCM + 0.45 V: an up and a down wrap in mid-range, a cycle without one at +0.59 V,
-* an up wrap from +1.15 V, a cycle without one at -0.59 V and a down wrap from -1.15 V.
-.param x1=0.2 x2=-0.2 x3=0.14 x4=0.56 x5=-0.54 x6=-0.56
+* From VO = VCM + 0.45 V: an up and a down wrap in mid-range, a cycle without one at +0.57 V,
+* an up wrap from +1.15 V, a cycle without one at -0.57 V and a down wrap from -1.15 V.
+* The cycles without a wrap stay 30 mV inside the reference, so that the comparators' offsets and the
+* integrator's drift at every corner leave them unwrapped.
+.param x1=0.2 x2=-0.2 x3=0.12 x4=0.58 x5=-0.52 x6=-0.58
 VINS vin_src 0 pwl(0 {vdd/2+x1} {period-300n} {vdd/2+x1} {period-250n} {vdd/2+x2}
 + {2*period-300n} {vdd/2+x2} {2*period-250n} {vdd/2+x3}
 + {3*period-300n} {vdd/2+x3} {3*period-250n} {vdd/2+x4}

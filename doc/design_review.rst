@@ -208,8 +208,9 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
 Review of the typical-corner landing
 ------------------------------------
 
-The landing that converted at tt was read in the same way, with five whole-macro runs read from their logs. Row 24
-is closed here; rows 19 to 23 and 25 change the integrator and its benches and are not built yet.
+The landing that converted at tt was read in the same way, with five whole-macro runs read from their logs. Rows 19
+to 23 change the integrator, the flash and their benches, row 24 the way the whole macro is simulated, and row 25
+the co-simulation's file path.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +221,39 @@ is closed here; rows 19 to 23 and 25 change the integrator and its benches and a
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
+   * - 19
+     - The sign-independent part of a wrap was -1.76 mV at ss_cold, -1.29 at ss_hot, -1.11 at tt and -0.40 at
+       ff_hot against the 0.3 mV budget, because C3's joining plate was last switched at VRP or VRN and C3D's at
+       VCM. It follows \|x\| and gives HD2 of about -64 dBc at ss_cold.
+     - high
+     - C3D is two halves with no voltage across them, one with both plates on VRP and one with both on VRN, joined
+       onto VX and VCM through C3's switches at half width, so a cycle with no wrap opens its joining plates at
+       VRP and VRN as a wrap does and no reference charge rests on matching. The halves' precharge switches are
+       0.35 of full width, which puts the common-mode jump of their floating plates when P1 opens between C3's
+       up and down cases (design failures, "No-wrap charge against the wraps"). C3's units were re-fitted to
+       12.82 um.
+     - ``settle`` at every corner in the sign-off prints ``wrap_even_mv`` (the larger of a mid-range and an edge
+       pair) and each step against VR; ``make settle-mismatch`` runs it over ten mismatch seeds at tt with the
+       0.3 mV budget as a row of a design configuration. The README gives the figures with their runs.
+   * - 21
+     - settle loaded VO with an ideal 1.2 pF, with no ladder on VRP and VRN, and ran only mid-range wraps, so a
+       wrap from VCM ± 1.15 V at 3.0 V was never settled.
+     - medium
+     - settle carries the flash itself (ladder, bias and 31 units, outputs loaded as in the macro) on VO, VRP,
+       VRN and STF, and runs six cycles: an up and a down wrap in mid-range, a cycle with no wrap 30 mV inside
+       each reference, and an up and a down wrap from VCM ± 1.15 V. The project's tables no longer say that a
+       bench has the real flash where it does not.
+     - ``settle`` at every corner in the sign-off (``err_mv`` over all four wraps, ``pre_edge_up_mv`` and
+       ``pre_edge_down_mv`` show where the edge wraps start).
+   * - 22
+     - The conversion error read x as v(vin) at the middle of P1E's fall, where the edge's feedthrough dips the
+       pin by 10 to 14.5 mV for about 100 ps, so every err_lsb carried 0.27 to 0.39 LSB.
+     - medium
+     - x is read at the source ahead of the source resistance (``vin_src``) at the P1E fall. The LSB is a mean of
+       VRP - VRN over time, where it was a mean over rows that weighs the dense points at every edge.
+     - ``tests/test_conversion.py``: a 15 mV dip of 100 ps on the pin at every P1E fall, and a 0.5 V kick on VRP
+       over the same points, leave the errors unchanged (both fail with the old script). ``ramp`` and
+       ``convert`` write ``vin_src``.
    * - 24
      - Whole-macro runs stop with 'timestep too small' every 3 to 4 us at tt at about 66 CPU-s a microsecond, so
        the ramp had no figure at any corner inside its time limit. The last Newton iterate before a stop carries
@@ -236,3 +270,12 @@ is closed here; rows 19 to 23 and 25 change the integrator and its benches and a
        README's CPU table, with the stops and CPU-s a microsecond that each 128-cycle run of the sign-off prints.
        In the whole sign-off on commit ac4a48b the ramp ran to its end at every corner (4 to 22 stops recovered,
        65.6 to 76.2 CPU-s a microsecond, schematic), and every offset sample and start-up corner gave its figure.
+   * - 25
+     - ngspice lowers the case of the d_cosim file path, so a checkout under a folder with capital letters ran
+       with no logic, printed 'Unable to open input file' and went on with y = 0.
+     - medium
+     - The long-run script links the compiled logic into the run's folder and names it ``../logic.vvp`` from each
+       segment's folder, stops when the compiled logic is missing, and counts 'Unable to open' in a log as an
+       error. The start-up bench no longer loads the logic.
+     - ``tests/test_long_run.py``: the co-simulation runs from a folder named ``CheckOut`` and reads every y, and
+       a missing logic file stops the run (both fail with the old script).

@@ -175,6 +175,24 @@ C3 too large
    5.7 mV above VR at tt, about 0.45 %. The plate carries about 32 fF with the switch junctions. Units 1.6 % small
    give steps within 1.3 mV of VR at tt and 4.1 mV at ff_hot (settle bench).
 
+No-wrap charge against the wraps
+   With C3D as one capacitor joined from VCM, the mean of an up and a down wrap step differed from a cycle with
+   no wrap by -1.76 mV at ss_cold, -1.29 at ss_hot, -1.11 at tt and -0.40 at ff_hot (settle bench, ideal 1.2 pF on
+   VO), because C3's joining plate was last switched at VRP or VRN and C3D's at VCM. C3's precharge switches at a
+   fifth of their width gave +0.28 mV at ss_cold but +3.27 mV at ff_hot. C3D is now two halves with no voltage
+   across them, one with both plates on VRP and one on VRN. With their switches at half width the part stayed at
+   -1.11 mV at tt. Current probes showed why: when P1 opens, each floating island jumps in common mode by its own
+   amount (C3 +125 mV, the VRP half +244 mV, the VRN half -48 mV at tt), and that jump times the node's
+   capacitance reaches VX. Precharge switches of the halves at a quarter of full width gave -0.38 to -0.56 mV,
+   at 0.30 width -0.07 to -0.27 mV, and at 0.35 width +0.02 to +0.11 mV over the four corners, the size kept.
+   The steps then lay 1.6 to 3.6 mV below VR, so C3's units grew from 12.805 to 12.82 um.
+
+Settle on the real flash
+   The settle bench with the flash in place of 1.2 pF stopped with 'timestep too small' at node vcm at 1.34 us
+   at tt. chgtol 1e-15 removed the stop. A run of six cycles at tt now takes about 11 CPU-minutes, against 18 to
+   21 s for the three cycles on the ideal load. The step ceiling went from 1 ns to 5 ns, which cut the time
+   points from 23,041 to 17,525 but the CPU time only from 708 to 645 s, with the figures within 0.001 mV.
+
 Noise bench operating point
    A 1 TOhm resistor as the DC path of the noise bench let hot leakage saturate the OTA, and the estimate changed
    sevenfold between corners. An inductor of 1e12 H, which makes no noise, now sets the operating point.
@@ -207,6 +225,22 @@ Whole-macro run time
    limit. At reltol 1e-3 some runs also stopped with 'timestep too small' at a clock edge (startup at ss_cold at
    1.8 us, a sine run at 5.5 us), so the macro decks kept the configuration's reltol of 1e-4, which is slower
    still. The macro decks now run at reltol 2e-3 with KLU in segments (see Simulation of the whole macro).
+
+Input read at the pin
+   The error script read x as v(vin) at the middle of P1E's fall, where the edge's feedthrough through C1 dips
+   the pin by 10 to 14.5 mV for about 100 ps, so every x read 0.27 to 0.39 LSB low. x is now read at the source
+   ahead of the 500 Ohm source resistance (vin_src). A test puts a 15 mV dip of 100 ps on the pin at the P1E
+   fall and reads the same errors as without it. The LSB was also a mean of VRP - VRN over the table's rows,
+   which weighs the dense points at every edge and moved err_lsb by about 0.01 LSB with the step control. It is
+   now a mean over time across the judged outputs.
+
+Logic path lowercased
+   ngspice lowers the case of the file path in a d_cosim model's sim_args, even in quotes, so a checkout under a
+   folder with capital letters ran with no logic. The log said 'Unable to open input file', y read 0 in every
+   cycle and the run went on. The long-run script now links the compiled logic into the run's folder and names
+   it as ../logic.vvp from each segment's folder, stops with an error when the compiled logic is missing, and
+   counts 'Unable to open' in a log as an error. A test runs the co-simulation from a folder named CheckOut.
+   The start-up bench no longer loads the logic, which it does not read.
 
 Conversion error paired one cycle early
    The error script paired each CLKD edge with the P1E fall two before it. CLKD rises 0.26 to 0.30 ns before P1E
