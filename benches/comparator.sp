@@ -1,5 +1,9 @@
 * comparator decision time and polarity
 
+* The NMOS-input latch is in no product netlist, so it is not in the
+* sign-off's library and its file is included here.
+.include $ROOT/cells/strongarm.spice
+
 * supplies, one per comparator to read its current
 VDN vddn 0 {vdd}
 VDP vddp 0 {vdd}

@@ -16,8 +16,8 @@ XCCLK clk 0 cparasitic c=20f
 * phase generator
 XPHASE clk p1 p1b p1e p1eb p2 p2b p3 p3b stw stf clka vdda 0 phasegen
 
-* strobe and logic clock loads as in the macro
-XCSTF stf 0 cparasitic c=600f
+* logic clock load as in the macro
+* STF is left unloaded here: a bench puts the flash or its strobe load on it.
 XCCLKA clka 0 cparasitic c=30f
 
 * hold the ring in slot 1 and the switches in P1 at the operating point

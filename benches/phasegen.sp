@@ -1,6 +1,7 @@
 * phase generator from a supply ramp, with the wrap gating as its load
 
 .include $ROOT/cells/integrator.spice
+.include $ROOT/benches/flash_strobe.inc
 
 .param tclk = {1/6meg}
 
@@ -23,7 +24,7 @@ Cvrn vrn 0 50p
 * pre-wrap output 6 mV beyond VRP, 6 mV beyond VRN, then at VCM
 * 1 mV beyond the 5 mV within which the comparators' threshold in the circuit may lie (wrap_threshold), so that
 * every enable gets its turn at every corner: at 1 mV the UP enable never rose at ff_hot, where that threshold
-* sits 1.2 mV above VRP. The decision time at 1 mV is the start-up bench's.
+* sits 1.2 mV above VRP. The decision time 1 mV beyond each threshold is the wrap_threshold bench's.
 .param overdrive=6m
 * The steps fall 40 ns after a clock edge, never between a strobe and its
 * decision, whichever slot that edge starts.
@@ -55,8 +56,7 @@ Xloadd_2 vcm vcm wdn wdnb vdda 0 tgate
 Xloadn_1 vcm vcm wno wnob vdda 0 tgate
 Xloadn_2 vcm vcm wno wnob vdda 0 tgate
 
-* wire and strobe loads
-* STF carries an estimate of the clock inputs of the 31 flash units.
+* wire loads
 XCw1 p1 0 cparasitic c=20f
 XCw1b p1b 0 cparasitic c=20f
 XCw1e p1e 0 cparasitic c=10f
@@ -71,13 +71,12 @@ XCwd wdn 0 cparasitic c=10f
 XCwdb wdnb 0 cparasitic c=10f
 XCwn wno 0 cparasitic c=10f
 XCwnb wnob 0 cparasitic c=10f
-XCstf stf 0 cparasitic c=600f
 XCstw stw 0 cparasitic c=40f
 XCclka clka 0 cparasitic c=30f
 
 .control
 * run from every node at 0 V
-save v(vdda) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p3) v(p3b) v(stw) v(stf) v(clka) i(vdda)
+save v(vdda) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p3) v(p3b) v(stw) v(stf) v(stfb) v(clka) i(vdda) i(vstrobe)
 save v(wup) v(wupb) v(wdn) v(wdnb) v(wno) v(wnob) v(xwrap.up) v(xwrap.dn)
 tran 0.5n 4.6u
 
@@ -171,13 +170,17 @@ end
 * measure the strobes against the switch edges that they follow
 let sfr = -1
 let sff = -1
+let sbf = -1
+let sbr = -1
 let swr = -1
 let swf = -1
 meas tran sfr when v(stf)=$&vh rise=1 td=$&t1r > /dev/null
 meas tran sff when v(stf)=$&vh fall=1 td=$&sfr > /dev/null
+meas tran sbf when v(stfb)=$&vh fall=1 td=$&t1r > /dev/null
+meas tran sbr when v(stfb)=$&vh rise=1 td=$&sbf > /dev/null
 meas tran swr when v(stw)=$&vh rise=1 td=$&t2r > /dev/null
 meas tran swf when v(stw)=$&vh fall=1 td=$&swr > /dev/null
-compose strobes values $&sfr $&sff $&swr $&swf
+compose strobes values $&sfr $&sff $&sbf $&sbr $&swr $&swf
 if vecmin(strobes) lt 0
   let failed = 1
 end
@@ -239,9 +242,12 @@ foreach output xwrap.up xwrap.dn
 end
 
 * average the supply current over two whole cycles
+* The flash's strobe inverter draws through Vstrobe, which is left out.
 let iavg = 1
+let istrobe = -1
 meas tran iavg avg i(vdda) from=$&t1r to=$&t1r+1u > /dev/null
-if iavg ge 0
+meas tran istrobe avg i(vstrobe) from=$&t1r to=$&t1r+1u > /dev/null
+if (iavg ge 0) | (istrobe le 0)
   let failed = 1
 end
 
@@ -264,6 +270,7 @@ else
   let p1e_lead_ns = (t1f - t1ef) / 1n
   let stf_ns = (sff - sfr) / 1n
   let stf_fall_margin_ns = (sff - p1_open) / 1n
+  let stfb_rise_margin_ns = (sbr - p1_open) / 1n
   let stw_rise_margin_ns = (swr - p2_open) / 1n
   let stw_fall_margin_ns = enable_margin / 1n
   let stw_in_p1 = (swf gt t1r2) & (swf lt t1r2 + 100n)
@@ -271,7 +278,8 @@ else
   let decision_ns = decision_time / 1n
   let decision_lead_ns = decision_lead / 1n
   let startup_cycles = startup
-  let idd_ua = -iavg / 1u
+  let idd_ua = -(iavg + istrobe) / 1u
+  let strobe_idd_ua = istrobe / 1u
   let gap_p1p2_ns = gap12 / 1n
   let gap_p2p3_ns = gap23 / 1n
   let gap_p3p1_ns = gap31 / 1n
@@ -280,8 +288,8 @@ else
   let gap_p3bp1b_ns = gapb31 / 1n
   print gap_p1p2_ns gap_p2p3_ns gap_p3p1_ns gap_p1bp2b_ns gap_p2bp3b_ns gap_p3bp1b_ns
   print gap_min_ns gap_max_ns p1_ns p2_ns p3_ns phase_min_ns p1e_lead_ns stf_ns
-  print stf_fall_margin_ns stw_rise_margin_ns stw_fall_margin_ns stw_in_p1 stw_lead_ns decision_ns decision_lead_ns
-  print startup_cycles idd_ua
+  print stf_fall_margin_ns stfb_rise_margin_ns stw_rise_margin_ns stw_fall_margin_ns stw_in_p1 stw_lead_ns decision_ns decision_lead_ns
+  print startup_cycles idd_ua strobe_idd_ua
 end
 .endc
 .end

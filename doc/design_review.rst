@@ -64,8 +64,9 @@ names the test or run that covers the finding in this project, and says plainly 
      - medium
      - Gaps are set at ss_hot (at most 16.7 ns, so each phase keeps 150 ns) and may fall to 5 ns at ff, 3.6 V and
        -40 C. The wrap decision is checked against each corner's own gap.
-     - The startup bench prints the shortest gap, the shortest phase and the wrap decision time at 1 mV
-       (``gap_min_ns``, ``phase_min_ns``, ``decision_ns``, ``decision_margin_ns``).
+     - The startup bench prints the shortest gap and the shortest phase (``gap_min_ns``, ``phase_min_ns``). The
+       wrap_threshold bench times the wrap gating inside the integrator 1 mV beyond each comparator's threshold,
+       against P3's rise of its own corner (``up_hold_ns``, ``up_lead_ns`` and the ``down_`` pair).
    * - 8
      - The CI budget left out the model's characterisations, the planted faults and the offset runs, and a 25-minute
        macro run sat near the tool's default 30-minute limit.
@@ -134,7 +135,9 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
      - The phasegen bench prints each strobe and reset margin against the switch edge that it follows (schematic):
        ``stw_rise_margin_ns`` 1.67, 2.24, 1.94 and 1.48 and ``stf_fall_margin_ns`` 2.43, 3.39, 2.82 and 2.21 at tt,
        ss_hot, ss_cold and ff_hot, all over 1 ns (ff_hot and tt with the wrap pattern 6 mV beyond the references,
-       ss_hot and ss_cold at 1 mV; at tt both drives gave the same margins to the picosecond).
+       ss_hot and ss_cold at 1 mV; at tt both drives gave the same margins to the picosecond). Those runs loaded
+       STF with 600 fF. With the flash's strobe inverter on STF as built, ``stf_fall_margin_ns`` is 1.79 at tt and
+       1.64 at ff_hot.
    * - 10
      - The noise bench read 2 VX - VCM - VO, which charge conservation holds nearly constant, and missed the OTA
        noise that C1 and C3D carry away.
@@ -181,10 +184,9 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
        threshold in the circuit sits well above VRP.
      - high
      - The wrap comparators have preamplifiers in front of their latches, as the flash units do.
-     - The wrap_threshold bench steps the pre-wrap VO across VRP and VRN in 5 mV steps and prints each threshold
-       (schematic): up and down thresholds -2.12 and -1.51 mV at ss_hot, +2.28 and -0.86 mV at ss_cold, +1.22 and
-       +0.27 mV at ff_hot, all within 5 mV. At tt the run stopped with 'timestep too small' (see the design
-       failures), so that corner stays in the pending list (``wrap_threshold_tt``).
+     - The wrap_threshold bench places the pre-wrap VO on a 1 mV grid beyond VRP and VRN and prints each threshold
+       (``up_threshold_mv``, ``down_threshold_mv``, schematic): up and down thresholds +1.0 and 0.0 mV at tt, 0.0 and 0.0 mV at
+       ss_cold, +1.0 and 0.0 mV at ss_hot, +2.0 and 0.0 mV at ff_hot, all within 5 mV.
    * - 16
      - Equal sampling capacitors would not make the switches' charge common-mode, and the thresholds would get a
        tap-dependent pattern.
@@ -208,8 +210,8 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
 Review of the typical-corner landing
 ------------------------------------
 
-The landing that converted at tt was read in the same way, with five whole-macro runs read from their logs. Row 24
-is closed here; rows 19 to 23 and 25 change the integrator and its benches and are not built yet.
+The landing that converted at tt was read in the same way, with five whole-macro runs read from their logs. Rows 20
+and 24 are closed here; rows 19, 21 to 23 and 25 change the integrator and its benches and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +222,21 @@ is closed here; rows 19 to 23 and 25 change the integrator and its benches and a
      - Severity
      - Fix, or the reason for none
      - Test or run that covers it
+   * - 20
+     - The wrap decision time was measured on spare bare StrongARM latches beside the macro in the start-up bench,
+       not on the macro's preamplifier, latch and hold latch. The preamplifier's 1/10 um diode loads at about 1 uA
+       give its outputs a time constant near 10 ns (estimate) ahead of a latch strobed 1.5 to 2.2 ns after P2 opens.
+       The threshold bench stepped VO by 5 mV, reported the bracket's midpoint, and stopped at tt.
+     - medium
+     - The real wrap gating inside the integrator is timed 1 mV beyond its measured threshold at every corner,
+       against P3's rise. The threshold is searched on a 1 mV grid, and the spares are gone from the start-up bench.
+     - The wrap_threshold bench, on the integrator driven by the phase generator with the flash's strobe inverter on
+       STF, at tt, ss_cold, ss_hot and ff_hot (schematic). It prints each threshold (``up_threshold_mv``,
+       ``down_threshold_mv``), the decision time from STW's rise to the hold latch's output (``up_hold_ns``,
+       ``down_hold_ns``) and the margin from that output to P3's rise (``up_lead_ns``, ``down_lead_ns``).
+       The up and down decisions take 7.85 and 4.55 ns at tt, 8.83 and 5.20 ns at ss_cold, 9.51 and 7.69 ns at
+       ss_hot, and 7.49 and 4.83 ns at ff_hot, and the up decision, the later one, ends 1.97, 3.11, 2.42 and 0.49 ns
+       before P3 rises. The 4 ns budget is missed and stays in the pending list (``wrap_decision``).
    * - 24
      - Whole-macro runs stop with 'timestep too small' every 3 to 4 us at tt at about 66 CPU-s a microsecond, so
        the ramp had no figure at any corner inside its time limit. The last Newton iterate before a stop carries

@@ -295,13 +295,30 @@ Repeated times in a merged long run
 
 Start-up read from a long first cycle
    At reltol 1e-3 with KLU the start-up post at tt counted the P1 that rises with the supply, before the clock runs,
-   as the start of a good 1 us cycle, and printed 0 cycles; it also stopped when the spare comparators' first
-   decision after settling repeated the one that they took during the supply ramp, so their outputs had no edge
-   to time. A cycle now counts only at the clock's own length (within 5 %), and decisions are timed from the
-   second strobe after settling on. Two tests cover them, and each fails without its fix.
+   as the start of a good 1 us cycle, and printed 0 cycles. A cycle now counts only at the clock's own length
+   (within 5 %), and a test fails without that fix.
 
 Phase generator bench at ff_hot
    The bench drove the pre-wrap output 1 mV beyond VRP and VRN, so that each wrap enable would get its turn. At
    ff_hot the UP comparator's threshold in the circuit sits 1.2 mV above VRP, so the UP enable never rose and the
    bench printed nothing. It now drives 6 mV beyond, 1 mV past the 5 mV that the threshold may lie from the
-   reference; the decision time at 1 mV stays with the start-up bench.
+   reference. The wrap_threshold bench times the decision 1 mV beyond each measured threshold.
+
+Phase generator bench with a lumped strobe load
+   The phasegen bench and the core clock loaded STF with 600 fF, where the macro's STF drives only the flash's
+   strobe inverter, whose output carries the 31 latches' strobe gates. The 600 fF made STF's fall slower than built
+   and its margin after P1 larger (2.43 ns against 1.79 ns at tt). The core clock now leaves STF unloaded, and the
+   phasegen and wrap_threshold benches put the flash's strobe inverter and the gate area of its 31 latches on it.
+
+Wrap threshold walk stopped at tt
+   The wrap_threshold bench walked VO across VRP and VRN in 5 mV steps, one a cycle, and reported the midpoint of
+   the step that crossed each threshold. At tt the walk stopped with 'timestep too small' at node vcm. Each point is
+   now a run of one cycle from the operating point at chgtol 1e-15, with VO placed by an initial condition, and
+   each threshold is found by bisection on a 1 mV grid. Every corner runs through.
+
+Wrap decision timed on spare latches
+   The start-up bench timed the wrap decision on two bare StrongARM latches beside the macro (3.96 ns at tt), while
+   the macro decides through a preamplifier, a StrongARM and a hold latch. Timed in the integrator 1 mV beyond its
+   own threshold, the up decision reaches the hold latch's output 7.49 to 9.51 ns after STW rises over the corners,
+   only 0.49 ns before P3 rises at ff_hot. The spares are gone from the start-up bench, and the 4 ns budget stays
+   open.

@@ -1,4 +1,4 @@
-"""Start-up from a supply ramp, phase gaps and the wrap decision time"""
+"""Start-up from a supply ramp and phase gaps"""
 
 import argparse
 import math
@@ -63,30 +63,6 @@ def gaps_and_phases(table, after):
     return min(gaps), min(widths)
 
 
-def decision_times(table, after):
-    """Longest time from a spare STW rise to a decision of either spare comparator, and the least margin to P3."""
-    strobes = edges(table, "stw_spare", True)
-    strobes = strobes[strobes > after]
-    starts = edges(table, "p3_spare", True)
-    outputs = [np.sort(np.concatenate((edges(table, name, True), edges(table, name, False)))) for name in ("up_spare", "down_spare")]
-    longest, margin = 0.0, math.inf
-    # The first strobe after settling may repeat the decision that the comparator took during the supply ramp, and
-    # then its output has no edge to time; the decisions are timed from the second strobe on.
-    for strobe in strobes[1:-1]:
-        window_end = strobe + CYCLE / 3
-        for found in outputs:
-            after_strobe = found[(found > strobe) & (found < window_end)]
-            if not len(after_strobe):
-                raise WaveError(f"a spare comparator did not decide within a slot after {strobe * 1e6:.3f} us")
-            longest = max(longest, after_strobe[0] - strobe)
-            following = starts[starts > strobe]
-            if len(following):
-                margin = min(margin, following[0] - after_strobe[0])
-    if longest == 0.0:
-        raise WaveError("no strobe of the spare comparators after start-up")
-    return longest, margin
-
-
 def run(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata table (default: waves.txt in $SIGNOFF_DIR)")
@@ -97,13 +73,10 @@ def run(arguments):
     index, starts = first_valid_cycle(table)
     settled = starts[index]
     gap, phase = gaps_and_phases(table, settled)
-    decision, margin = decision_times(table, settled)
     print(f"supply at 90 % at {ramped * 1e6:.3f} us, first good cycle at {settled * 1e6:.3f} us")
     figure("cycles", float(max(0, math.ceil((settled - ramped) / CYCLE - 1e-9))))
     figure("gap_min_ns", gap * 1e9)
     figure("phase_min_ns", phase * 1e9)
-    figure("decision_ns", decision * 1e9)
-    figure("decision_margin_ns", margin * 1e9)
 
 
 if __name__ == "__main__":

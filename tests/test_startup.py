@@ -1,4 +1,4 @@
-"""Start-up, gaps and decision time"""
+"""Start-up and gaps"""
 
 import numpy as np
 import pytest
@@ -10,9 +10,8 @@ from waves import WaveError, read_table
 VDD = 3.3
 
 
-def macro_table(path, gaps=(8e-9, 12e-9, 10e-9), begin=3e-6, vo_inside_from=3.5e-6, decision=(3e-9, 5e-9), stop=8e-6,
-                held=()):
-    """Phases that start at begin, with the given gaps after P1, P2 and P3, and spare comparators of known delay."""
+def macro_table(path, gaps=(8e-9, 12e-9, 10e-9), begin=3e-6, vo_inside_from=3.5e-6, stop=8e-6):
+    """Phases that start at begin, with the given gaps after P1, P2 and P3."""
     time = np.arange(0, stop, 0.2e-9)
     vdda = np.clip(time / 1e-6, 0, 1) * VDD
     slot = 500e-9 / 3
@@ -21,31 +20,18 @@ def macro_table(path, gaps=(8e-9, 12e-9, 10e-9), begin=3e-6, vo_inside_from=3.5e
     p2 = square(time, slot + gaps[0] / 2, 2 * slot - gaps[1] / 2, 500e-9) * on
     p3 = square(time, 2 * slot + gaps[1] / 2, 3 * slot - gaps[2] + 0.0, 500e-9) * on
     vo = np.where(time >= vo_inside_from, 1.65, 2.6)
-    stw = square(time, 2 * slot - gaps[1] / 2, 3 * slot, 500e-9)
-    p3_spare = square(time, 2 * slot + gaps[1] / 2, 3 * slot - gaps[2], 500e-9)
-    strobe = 2 * slot - gaps[1] / 2 + 0.5e-9
-    cycle = np.floor((time - strobe) / 500e-9)
-    since = np.mod(time - strobe, 500e-9)
     columns = {"time": time, "vdda": vdda, "p1": p1, "p2": p2, "p3": p3, "vo": vo,
-               "vrp": np.full_like(time, 2.25), "vrn": np.full_like(time, 1.05), "stw_spare": stw, "p3_spare": p3_spare}
-    for name, delay in zip(("up_spare", "down_spare"), decision):
-        level = np.mod(cycle + (since >= delay), 2)
-        for start in held:
-            # the comparator repeats its last decision at this strobe, so its output has no edge there
-            window = (time >= start) & (time < start + 500e-9)
-            before = np.searchsorted(time, start) - 1
-            level = np.where(window, level[before], level)
-        columns[name] = VDD * level
+               "vrp": np.full_like(time, 2.25), "vrn": np.full_like(time, 1.05)}
     write_table(path, columns)
 
 
-def test_known_start_gaps_and_decision(tmp_path, capsys):
+def test_known_start_and_gaps(tmp_path, capsys):
     macro_table(tmp_path / "w.txt")
     startup.run([str(tmp_path / "w.txt")])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert sorted(printed) == ["cycles", "gap_min_ns", "phase_min_ns"]
     assert float(printed["cycles"]) == 6
     assert float(printed["gap_min_ns"]) == pytest.approx(8, abs=0.3)
-    assert float(printed["decision_ns"]) == pytest.approx(5, abs=0.3)
 
 
 def test_shortest_gap_in_either_order(tmp_path):
@@ -57,14 +43,6 @@ def test_shortest_gap_in_either_order(tmp_path):
         gap, phase = startup.gaps_and_phases(table, starts[index])
         assert gap == pytest.approx(6e-9, abs=0.3e-9)
         assert phase < 500e-9 / 3 - 6e-9
-
-
-def test_longest_decision_in_either_order(tmp_path):
-    for decision in ((2e-9, 6e-9), (6e-9, 2e-9)):
-        macro_table(tmp_path / "w.txt", decision=decision)
-        table = read_table(tmp_path / "w.txt")
-        longest, margin = startup.decision_times(table, 4e-6)
-        assert longest == pytest.approx(6e-9, abs=0.3e-9)
 
 
 def test_output_outside_reference_delays_start(tmp_path):
@@ -87,23 +65,6 @@ def test_missing_column_fails(tmp_path):
     (tmp_path / "w.txt").write_text("\n".join(lines))
     with pytest.raises(WaveError):
         startup.run([str(tmp_path / "w.txt")])
-
-
-def test_first_strobe_may_repeat_a_start_up_decision(tmp_path):
-    # settled at 3.0 us; the strobe just after it repeats the last decision, the later ones alternate
-    first = 3.0e-6 + 2 * 500e-9 / 3 - 6e-9 + 0.5e-9
-    macro_table(tmp_path / "w.txt", held=(first,))
-    table = read_table(tmp_path / "w.txt")
-    longest, margin = startup.decision_times(table, 3.0e-6)
-    assert longest == pytest.approx(5e-9, abs=0.3e-9)
-
-
-def test_later_missing_decision_fails(tmp_path):
-    later = 3.0e-6 + 3 * 500e-9 + 2 * 500e-9 / 3 - 6e-9 + 0.5e-9
-    macro_table(tmp_path / "w.txt", held=(later,))
-    table = read_table(tmp_path / "w.txt")
-    with pytest.raises(WaveError, match="did not decide"):
-        startup.decision_times(table, 3.0e-6)
 
 
 def test_long_first_cycle_does_not_count(tmp_path):

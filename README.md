@@ -30,10 +30,12 @@ sign-off run holds them to the specification.
 | Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.149 mV at ff_hot (0.016 at tt) | 0.351 mV | `settle` on the phase generator, four corners | met on the schematic; the row asks for the extracted core |
 | Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +3.4 and +1.9 mV at ff_hot, +2.0 and -0.4 mV at tt | -0.4 mV | `settle` on the phase generator | the up step is 0.28 % over at ff_hot |
 | Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -1.76 mV at ss_cold (-1.11 at tt) | -1.46 mV | `settle` (`wrap_even_mv`) on the phase generator | missed at every corner |
+| Wrap thresholds in the circuit, up and down (budget) | within 5 mV of VRP and VRN | +1.999 mV (up) at ff_hot | 3.0 mV | `wrap_threshold`, four corners | met |
+| Wrap decision 1 mV beyond the threshold, STW to the hold latch (budget) | ≤ 4 ns at ss_hot | 9.51 ns (up) at ss_hot, 0.49 ns before P3 at ff_hot | -5.51 ns | `wrap_threshold`, four corners | missed at every corner, though it ends before P3 rises |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 46.5 at ff_hot (39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot) | -1.5 uVrms | `noise` (across the departing capacitor), four corners | missed at ff_hot |
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 1.417 mV at ff_hot (sample 3, 3.6 V, -40 C); 0.798 to 1.264 mV at tt, 0.669 to 1.392 at ss_hot, 0.885 to 1.417 at ff_hot | 0.583 mV | `offset`, 10 samples at each of tt, ss_hot and ff_hot in the whole sign-off on commit ac4a48b, each stopped point retried (doc/simulation.rst) | met |
 | Offset before trim | reported | 13.19 mV at ff_hot (sample 2); 0.085 to 13.19 mV over the 30 samples | | `offset`, as above | reported |
-| Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at the four corners (chgtol 1e-15) in the whole sign-off on commit ac4a48b | met |
+| Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at the four corners (chgtol 1e-15) in the whole sign-off on commit ac4a48b, and 2 at tt again once the spare comparators were taken out | met |
 | Ramp error, every corner | ≤ 1.5 LSB | 1.218 LSB at tt (1.170 at ss_cold, 0.915 at ss_hot, 1.157 at ff_hot) | 0.282 LSB | `ramp` at the four corners in the whole sign-off on commit ac4a48b; the tt figure merged again from that run's own segments with the mended merge, since the run itself ended with 'merged time does not increase' (design failures) | met |
 | Flash reading against the taps below VO (budget) | within one unit | one unit low in one cycle at tt and at ss_cold, exact in every other cycle of the four 128-cycle ramps and the convert; VO kicked 4.70 mV at most (ff_hot) | none beyond one unit | `ramp` at the four corners and `convert` at tt in the whole sign-off on commit ac4a48b, `flash_reading.py` | met |
 | Sine error, tt | ≤ 1.5 LSB | 1.014 LSB, over 128 outputs | 0.486 LSB | `convert` at tt in the whole sign-off on commit ac4a48b | met |
@@ -44,11 +46,28 @@ lists every open row with its reason, and `doc/failures.rst` the design failures
 
 Block figures from the design benches (no row, schematic): switch on-resistance 0.70 to 2.85 kOhm over 0.9 to 2.1 V
 at every corner (`tgate`). Shortest gap 7.7 ns at tt, 9.6 ns at ss_hot, 9.2 ns at ss_cold and 6.4 ns at ff_hot,
-shortest phase 152.4 ns at ss_hot, STW rising 1.48 to 2.24 ns after P2's switches open and STF ending 2.21 to
-3.39 ns after P1's (`phasegen` at the four corners). Wrap comparator thresholds in the circuit within 2.3 mV of VRP
-and VRN at ss_hot, ss_cold and ff_hot (`wrap_threshold`, which stopped with 'timestep too small' at tt). Wrap
-decision at 1 mV 3.96 ns at tt and 6.17 ns at ss_hot, 3.56 ns before P3 at ff_hot (`startup`). Level shifter fall
-delay 1.3 ns at ss_cold (`levelshift`).
+shortest phase 152.4 ns at ss_hot and STW rising 1.48 to 2.24 ns after P2's switches open (`phasegen` at the four
+corners, with 600 fF on STF). With the flash's strobe inverter on STF as built, STF ends 1.79 ns after P1's switches
+open at tt and 1.64 ns at ff_hot, and the inverter's output rises 3.40 and 3.23 ns after them (`phasegen` at tt and
+ff_hot, where the gaps and STW's rise agree with the figures above). Level shifter fall delay 1.3 ns at ss_cold
+(`levelshift`).
+
+The wrap comparators are measured in the integrator on the phase generator, with the flash's strobe inverter on STF
+(`wrap_threshold`, schematic). Each point is a run of one cycle with VO placed on a 1 mV grid and read 1 ns before
+P2 opens. A threshold is the first point of the grid, in mV beyond VRP (up) or VRN (down), at which the wrap is
+taken. The decision is timed 1 mV beyond that threshold, from STW's rise to the hold latch's output, and the margin
+runs from that output to P3's rise:
+
+| Corner | Up threshold | Down threshold | Up decision | Up margin to P3 | Down decision | Down margin to P3 |
+|---|---|---|---|---|---|---|
+| tt | +0.999 mV | 0.000 mV | 7.85 ns | 1.97 ns | 4.55 ns | 5.28 ns |
+| ss_cold | -0.001 mV | +0.001 mV | 8.83 ns | 3.11 ns | 5.20 ns | 6.74 ns |
+| ss_hot | +1.000 mV | -0.001 mV | 9.51 ns | 2.42 ns | 7.69 ns | 4.25 ns |
+| ff_hot | +1.999 mV | +0.001 mV | 7.49 ns | 0.49 ns | 4.83 ns | 3.16 ns |
+
+A threshold printed as -0.001 mV is the grid point at VRP or VRN, read within 0.1 mV of it. Every threshold lies
+within 5 mV of its reference, and every decision ends before P3 rises, by 0.49 ns for the up wrap at ff_hot. Both
+decisions miss the 4 ns budget at every corner (9.51 ns up at ss_hot), so that budget stays open in `signoff/pending`.
 
 ## Running it
 
@@ -71,7 +90,7 @@ with 'timestep too small' at node vcm. This is a workaround for the simulator an
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: `ota`, `strongarm`, `strongarm_p`, `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
+| `cells/` | One SPICE subcircuit a block: `ota`, `strongarm_p`, `strongarm` (the NMOS-input latch, in no product netlist and not in the sign-off's library, included by the `comparator` bench alone), `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
 | `rtl/` | SystemVerilog: ones count, modulo differentiator and the wrapper that the transistor runs load |
 | `benches/` | ngspice decks of the specification's rows and of the blocks |
 | `scripts/` | Measurements read from the runs (conversion error, supply current, start-up, noise estimate), the trim search, the segmented long run of the whole macro, the device count and the flip-flop stop reproducer |
@@ -122,9 +141,10 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `settle` | 18 to 21 s | 4 |
 | `noise` | 2 to 4 s | 4 |
 | `offset` | 337 to 438 CPU-s a sample (a search and nine held points, with a retry of each point that stops) | 10 samples at 3 corners, about 190 CPU-minutes |
-| `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-15) | about 1,020 to 1,270 CPU-s | 4 |
+| `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-15) | 854 CPU-s at tt (1,020 to 1,270 at the four corners with the spare comparators, whole sign-off) | 4 |
 | `stop_repro` | 190 CPU-s at tt | none, design bench |
-| `phasegen` | 83 s | none, design bench |
+| `phasegen` | 107 to 128 s | none, design bench |
+| `wrap_threshold` (16 to 18 runs of one cycle) | 403 to 614 s | none, design bench |
 
 A whole `bash .ci/run` on a clean clone with an empty HOME, on commit ac4a48b, took 94 minutes 9 s on 8 cores and
 728 CPU-minutes of user time, against the 200 CPU-minutes that the plan allows a sign-off. It ended `SIGNOFF FAIL`
