@@ -54,37 +54,39 @@ XF vo vrp vrn stf
 .include $ROOT/cells/flash.spice
 
 * logic inputs and wiring on the outputs
-XCT0 t0 0 cparasitic c=10f
-XCT1 t1 0 cparasitic c=10f
-XCT2 t2 0 cparasitic c=10f
-XCT3 t3 0 cparasitic c=10f
-XCT4 t4 0 cparasitic c=10f
-XCT5 t5 0 cparasitic c=10f
-XCT6 t6 0 cparasitic c=10f
-XCT7 t7 0 cparasitic c=10f
-XCT8 t8 0 cparasitic c=10f
-XCT9 t9 0 cparasitic c=10f
-XCT10 t10 0 cparasitic c=10f
-XCT11 t11 0 cparasitic c=10f
-XCT12 t12 0 cparasitic c=10f
-XCT13 t13 0 cparasitic c=10f
-XCT14 t14 0 cparasitic c=10f
-XCT15 t15 0 cparasitic c=10f
-XCT16 t16 0 cparasitic c=10f
-XCT17 t17 0 cparasitic c=10f
-XCT18 t18 0 cparasitic c=10f
-XCT19 t19 0 cparasitic c=10f
-XCT20 t20 0 cparasitic c=10f
-XCT21 t21 0 cparasitic c=10f
-XCT22 t22 0 cparasitic c=10f
-XCT23 t23 0 cparasitic c=10f
-XCT24 t24 0 cparasitic c=10f
-XCT25 t25 0 cparasitic c=10f
-XCT26 t26 0 cparasitic c=10f
-XCT27 t27 0 cparasitic c=10f
-XCT28 t28 0 cparasitic c=10f
-XCT29 t29 0 cparasitic c=10f
-XCT30 t30 0 cparasitic c=10f
+* as in benches/macro_harness.inc: an sg13g2_xor2_1 input (pin A, 5.745 fF, sg13g2_stdcell_typ_1p20V_25C.lib)
+* and 15 fF of wire
+XCT0 t0 0 cparasitic c=20.75f
+XCT1 t1 0 cparasitic c=20.75f
+XCT2 t2 0 cparasitic c=20.75f
+XCT3 t3 0 cparasitic c=20.75f
+XCT4 t4 0 cparasitic c=20.75f
+XCT5 t5 0 cparasitic c=20.75f
+XCT6 t6 0 cparasitic c=20.75f
+XCT7 t7 0 cparasitic c=20.75f
+XCT8 t8 0 cparasitic c=20.75f
+XCT9 t9 0 cparasitic c=20.75f
+XCT10 t10 0 cparasitic c=20.75f
+XCT11 t11 0 cparasitic c=20.75f
+XCT12 t12 0 cparasitic c=20.75f
+XCT13 t13 0 cparasitic c=20.75f
+XCT14 t14 0 cparasitic c=20.75f
+XCT15 t15 0 cparasitic c=20.75f
+XCT16 t16 0 cparasitic c=20.75f
+XCT17 t17 0 cparasitic c=20.75f
+XCT18 t18 0 cparasitic c=20.75f
+XCT19 t19 0 cparasitic c=20.75f
+XCT20 t20 0 cparasitic c=20.75f
+XCT21 t21 0 cparasitic c=20.75f
+XCT22 t22 0 cparasitic c=20.75f
+XCT23 t23 0 cparasitic c=20.75f
+XCT24 t24 0 cparasitic c=20.75f
+XCT25 t25 0 cparasitic c=20.75f
+XCT26 t26 0 cparasitic c=20.75f
+XCT27 t27 0 cparasitic c=20.75f
+XCT28 t28 0 cparasitic c=20.75f
+XCT29 t29 0 cparasitic c=20.75f
+XCT30 t30 0 cparasitic c=20.75f
 
 .tran 20n 12000n
 .save v(vo) v(vrp) v(vrn) v(stf) i(VDD) i(VDL) i(VRPS)
@@ -94,8 +96,9 @@ XCT30 t30 0 cparasitic c=10f
 .save v(xf.tap9) v(xf.tap10) v(xf.tap11) v(xf.tap12) v(xf.tap13) v(xf.tap14) v(xf.tap15) v(xf.tap16)
 .save v(xf.tap17) v(xf.tap18) v(xf.tap19) v(xf.tap20) v(xf.tap21) v(xf.tap22) v(xf.tap23) v(xf.tap24)
 .save v(xf.tap25) v(xf.tap26) v(xf.tap27) v(xf.tap28) v(xf.tap29) v(xf.tap30) v(xf.tap31)
-.save v(xf.xlatch1.tb) v(xf.xlatch2.tb) v(xf.xlatch3.tb) v(xf.xlatch4.tb) v(xf.xlatch5.tb) v(xf.xlatch6.tb) v(xf.xlatch7.tb) v(xf.xlatch8.tb) v(xf.xlatch9.tb) v(xf.xlatch10.tb) v(xf.xlatch11.tb) v(xf.xlatch12.tb) v(xf.xlatch13.tb) v(xf.xlatch14.tb) v(xf.xlatch15.tb) v(xf.xlatch16.tb)
-.save v(xf.xlatch17.tb) v(xf.xlatch18.tb) v(xf.xlatch19.tb) v(xf.xlatch20.tb) v(xf.xlatch21.tb) v(xf.xlatch22.tb) v(xf.xlatch23.tb) v(xf.xlatch24.tb) v(xf.xlatch25.tb) v(xf.xlatch26.tb) v(xf.xlatch27.tb) v(xf.xlatch28.tb) v(xf.xlatch29.tb) v(xf.xlatch30.tb) v(xf.xlatch31.tb)
+.save v(xf.xlatch1.ti) v(xf.xlatch2.ti) v(xf.xlatch3.ti) v(xf.xlatch4.ti) v(xf.xlatch5.ti) v(xf.xlatch6.ti) v(xf.xlatch7.ti) v(xf.xlatch8.ti) v(xf.xlatch9.ti) v(xf.xlatch10.ti) v(xf.xlatch11.ti) v(xf.xlatch12.ti) v(xf.xlatch13.ti) v(xf.xlatch14.ti) v(xf.xlatch15.ti) v(xf.xlatch16.ti) v(xf.xlatch17.ti) v(xf.xlatch18.ti) v(xf.xlatch19.ti) v(xf.xlatch20.ti) v(xf.xlatch21.ti) v(xf.xlatch22.ti) v(xf.xlatch23.ti) v(xf.xlatch24.ti) v(xf.xlatch25.ti) v(xf.xlatch26.ti) v(xf.xlatch27.ti) v(xf.xlatch28.ti) v(xf.xlatch29.ti) v(xf.xlatch30.ti) v(xf.xlatch31.ti)
+.save v(xf.xlatch1.tbi) v(xf.xlatch2.tbi) v(xf.xlatch3.tbi) v(xf.xlatch4.tbi) v(xf.xlatch5.tbi) v(xf.xlatch6.tbi) v(xf.xlatch7.tbi) v(xf.xlatch8.tbi) v(xf.xlatch9.tbi) v(xf.xlatch10.tbi) v(xf.xlatch11.tbi) v(xf.xlatch12.tbi) v(xf.xlatch13.tbi) v(xf.xlatch14.tbi) v(xf.xlatch15.tbi) v(xf.xlatch16.tbi) v(xf.xlatch17.tbi) v(xf.xlatch18.tbi) v(xf.xlatch19.tbi) v(xf.xlatch20.tbi) v(xf.xlatch21.tbi) v(xf.xlatch22.tbi) v(xf.xlatch23.tbi) v(xf.xlatch24.tbi) v(xf.xlatch25.tbi) v(xf.xlatch26.tbi) v(xf.xlatch27.tbi) v(xf.xlatch28.tbi) v(xf.xlatch29.tbi) v(xf.xlatch30.tbi) v(xf.xlatch31.tbi)
+.save v(xf.xlatch1.td) v(xf.xlatch2.td) v(xf.xlatch3.td) v(xf.xlatch4.td) v(xf.xlatch5.td) v(xf.xlatch6.td) v(xf.xlatch7.td) v(xf.xlatch8.td) v(xf.xlatch9.td) v(xf.xlatch10.td) v(xf.xlatch11.td) v(xf.xlatch12.td) v(xf.xlatch13.td) v(xf.xlatch14.td) v(xf.xlatch15.td) v(xf.xlatch16.td) v(xf.xlatch17.td) v(xf.xlatch18.td) v(xf.xlatch19.td) v(xf.xlatch20.td) v(xf.xlatch21.td) v(xf.xlatch22.td) v(xf.xlatch23.td) v(xf.xlatch24.td) v(xf.xlatch25.td) v(xf.xlatch26.td) v(xf.xlatch27.td) v(xf.xlatch28.td) v(xf.xlatch29.td) v(xf.xlatch30.td) v(xf.xlatch31.td)
 .csparam supply={vdd}
 .csparam logic={vddd}
 .csparam cycles=24
@@ -292,79 +295,29 @@ if kick_failed > 0
   let tap_kick_mv = 1e6
 end
 
-* find the largest voltage across any thin-oxide device of the output latches
-* Every thin-oxide terminal sits on T, TB, VDDD or VSS, so the spread of all of them bounds each device.
-let high = logic
-let low = 0
+* find the largest voltage across the terminals of any one thin-oxide device of the units
+* Each unit's thin-oxide devices are its VDDD latch (TI, TBI), the buffer from TBI to T and the
+* mirror from TI to TD, each with its source and bulk on VDDD or VSS. Every pair of terminals that
+* one of them joins is taken on its own; the step follows the run's error control, so
+* benches/flash_stress.sp, at 10 ps steps, gives the figure that counts.
+let lv_stress_v = 0
 let k = 0
 while k < 31
-  let high = max(high, vecmax(v(t$&k)))
-  let low = min(low, vecmin(v(t$&k)))
+  let u = k + 1
+  set un = "$&u"
+  let ti = v(xf.xlatch{$un}.ti)
+  let tbi = v(xf.xlatch{$un}.tbi)
+  let td = v(xf.xlatch{$un}.td)
+  let to = v(t$&k)
+  let s = max(vecmax(abs(ti - tbi)), vecmax(abs(to - tbi)))
+  let s = max(s, vecmax(abs(td - ti)))
+  let s = max(s, max(vecmax(abs(logic - ti)), vecmax(abs(ti))))
+  let s = max(s, max(vecmax(abs(logic - tbi)), vecmax(abs(tbi))))
+  let s = max(s, max(vecmax(abs(logic - to)), vecmax(abs(to))))
+  let s = max(s, max(vecmax(abs(logic - td)), vecmax(abs(td))))
+  let lv_stress_v = max(lv_stress_v, s)
   let k = k + 1
 end
-let high = max(high, vecmax(v(xf.xlatch1.tb)))
-let low = min(low, vecmin(v(xf.xlatch1.tb)))
-let high = max(high, vecmax(v(xf.xlatch2.tb)))
-let low = min(low, vecmin(v(xf.xlatch2.tb)))
-let high = max(high, vecmax(v(xf.xlatch3.tb)))
-let low = min(low, vecmin(v(xf.xlatch3.tb)))
-let high = max(high, vecmax(v(xf.xlatch4.tb)))
-let low = min(low, vecmin(v(xf.xlatch4.tb)))
-let high = max(high, vecmax(v(xf.xlatch5.tb)))
-let low = min(low, vecmin(v(xf.xlatch5.tb)))
-let high = max(high, vecmax(v(xf.xlatch6.tb)))
-let low = min(low, vecmin(v(xf.xlatch6.tb)))
-let high = max(high, vecmax(v(xf.xlatch7.tb)))
-let low = min(low, vecmin(v(xf.xlatch7.tb)))
-let high = max(high, vecmax(v(xf.xlatch8.tb)))
-let low = min(low, vecmin(v(xf.xlatch8.tb)))
-let high = max(high, vecmax(v(xf.xlatch9.tb)))
-let low = min(low, vecmin(v(xf.xlatch9.tb)))
-let high = max(high, vecmax(v(xf.xlatch10.tb)))
-let low = min(low, vecmin(v(xf.xlatch10.tb)))
-let high = max(high, vecmax(v(xf.xlatch11.tb)))
-let low = min(low, vecmin(v(xf.xlatch11.tb)))
-let high = max(high, vecmax(v(xf.xlatch12.tb)))
-let low = min(low, vecmin(v(xf.xlatch12.tb)))
-let high = max(high, vecmax(v(xf.xlatch13.tb)))
-let low = min(low, vecmin(v(xf.xlatch13.tb)))
-let high = max(high, vecmax(v(xf.xlatch14.tb)))
-let low = min(low, vecmin(v(xf.xlatch14.tb)))
-let high = max(high, vecmax(v(xf.xlatch15.tb)))
-let low = min(low, vecmin(v(xf.xlatch15.tb)))
-let high = max(high, vecmax(v(xf.xlatch16.tb)))
-let low = min(low, vecmin(v(xf.xlatch16.tb)))
-let high = max(high, vecmax(v(xf.xlatch17.tb)))
-let low = min(low, vecmin(v(xf.xlatch17.tb)))
-let high = max(high, vecmax(v(xf.xlatch18.tb)))
-let low = min(low, vecmin(v(xf.xlatch18.tb)))
-let high = max(high, vecmax(v(xf.xlatch19.tb)))
-let low = min(low, vecmin(v(xf.xlatch19.tb)))
-let high = max(high, vecmax(v(xf.xlatch20.tb)))
-let low = min(low, vecmin(v(xf.xlatch20.tb)))
-let high = max(high, vecmax(v(xf.xlatch21.tb)))
-let low = min(low, vecmin(v(xf.xlatch21.tb)))
-let high = max(high, vecmax(v(xf.xlatch22.tb)))
-let low = min(low, vecmin(v(xf.xlatch22.tb)))
-let high = max(high, vecmax(v(xf.xlatch23.tb)))
-let low = min(low, vecmin(v(xf.xlatch23.tb)))
-let high = max(high, vecmax(v(xf.xlatch24.tb)))
-let low = min(low, vecmin(v(xf.xlatch24.tb)))
-let high = max(high, vecmax(v(xf.xlatch25.tb)))
-let low = min(low, vecmin(v(xf.xlatch25.tb)))
-let high = max(high, vecmax(v(xf.xlatch26.tb)))
-let low = min(low, vecmin(v(xf.xlatch26.tb)))
-let high = max(high, vecmax(v(xf.xlatch27.tb)))
-let low = min(low, vecmin(v(xf.xlatch27.tb)))
-let high = max(high, vecmax(v(xf.xlatch28.tb)))
-let low = min(low, vecmin(v(xf.xlatch28.tb)))
-let high = max(high, vecmax(v(xf.xlatch29.tb)))
-let low = min(low, vecmin(v(xf.xlatch29.tb)))
-let high = max(high, vecmax(v(xf.xlatch30.tb)))
-let low = min(low, vecmin(v(xf.xlatch30.tb)))
-let high = max(high, vecmax(v(xf.xlatch31.tb)))
-let low = min(low, vecmin(v(xf.xlatch31.tb)))
-let lv_stress_v = high - low
 
 * fail loudly on any wrong or missing reading
 if bad_levels > 0 | late_or_lost > 0 | bubbles > 0 | wrong_codes > 0

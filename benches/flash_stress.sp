@@ -35,13 +35,15 @@ XPL vol tapl outpl outnl vbp vdda 0 preamp_p
 XLL outpl outnl stfb tl vdda vddd 0 flashlatch
 XPH voh taph outph outnh vbn vdda 0 preamp_n
 XLH outph outnh stfb th vdda vddd 0 flashlatch
-XCTL tl 0 cparasitic c=10f
-XCTH th 0 cparasitic c=10f
+* routed logic inputs as in benches/macro_harness.inc: an sg13g2_xor2_1 input (pin A, 5.745 fF,
+* sg13g2_stdcell_typ_1p20V_25C.lib) and 15 fF of wire
+XCTL tl 0 cparasitic c=20.75f
+XCTH th 0 cparasitic c=20.75f
 
 * A coarse step makes the latch edges overshoot by a millivolt or two in the
 * integration alone, so this bench steps at 10 ps.
 .tran 10p 1100n
-.save v(stf) v(tl) v(th) v(xll.tb) v(xlh.tb)
+.save v(stf) v(tl) v(th) v(xll.ti) v(xll.tbi) v(xll.td) v(xlh.ti) v(xlh.tbi) v(xlh.td)
 .csparam supply={vdd}
 .csparam logic={vddd}
 
@@ -70,10 +72,23 @@ if timed ne 4
   let tdec_1mv_ns = 1e6
 end
 
-* take the spread of all thin-oxide terminals
-let high_v = max(max(vecmax(v(tl)), vecmax(v(xll.tb))), max(vecmax(v(th)), vecmax(v(xlh.tb))))
-let low_v = min(min(vecmin(v(tl)), vecmin(v(xll.tb))), min(vecmin(v(th)), vecmin(v(xlh.tb))))
-let lv_stress_v = max(high_v, logic) - min(low_v, 0)
+* take the largest voltage across the terminals of any one thin-oxide device
+* Each unit's thin-oxide devices are its VDDD latch (TI, TBI), the buffer from TBI to T and the
+* mirror from TI to TD, each with its source and bulk on VDDD or VSS.
+let lv_stress_v = 0
+foreach unit l h
+  let ti = v(xl{$unit}.ti)
+  let tbi = v(xl{$unit}.tbi)
+  let td = v(xl{$unit}.td)
+  let to = v(t$unit)
+  let s = max(vecmax(abs(ti - tbi)), vecmax(abs(to - tbi)))
+  let s = max(s, vecmax(abs(td - ti)))
+  let s = max(s, max(vecmax(abs(logic - ti)), vecmax(abs(ti))))
+  let s = max(s, max(vecmax(abs(logic - tbi)), vecmax(abs(tbi))))
+  let s = max(s, max(vecmax(abs(logic - to)), vecmax(abs(to))))
+  let s = max(s, max(vecmax(abs(logic - td)), vecmax(abs(td))))
+  let lv_stress_v = max(lv_stress_v, s)
+end
 
 echo "tdec_1mv_ns = $&tdec_1mv_ns"
 echo "lv_stress_v = $&lv_stress_v"

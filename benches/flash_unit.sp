@@ -133,8 +133,10 @@ XPL vol tapl outpl outnl vbp vdda 0 preamp_p
 XLL outpl outnl stfb tl vdda vddd 0 flashlatch
 XPH voh taph outph outnh vbn vdda 0 preamp_n
 XLH outph outnh stfb th vdda vddd 0 flashlatch
-XCTL tl 0 cparasitic c=10f
-XCTH th 0 cparasitic c=10f
+* routed logic inputs as in benches/macro_harness.inc: an sg13g2_xor2_1 input (pin A, 5.745 fF,
+* sg13g2_stdcell_typ_1p20V_25C.lib) and 15 fF of wire
+XCTL tl 0 cparasitic c=20.75f
+XCTH th 0 cparasitic c=20.75f
 
 .tran 5n 24500n
 .save v(vol) v(voh) v(tapl) v(taph) v(tl) v(th)

@@ -12,7 +12,7 @@ RIN in_src in 500
 XLS in out vdda vddd 0 levelshift
 XCW out 0 cparasitic c=10f
 
-.tran 0.1n 1050n
+.tran 10p 1050n
 .save v(in) v(out) v(xls.mid) i(VDA) i(VDD)
 .csparam supply={vdd}
 .csparam logic={vddd}

@@ -44,38 +44,41 @@ XDUT vdda 0 vddd vin vcm vrp vrn ibias clk trim0 trim1 trim2 trim3 trim4 trim5
 + trident
 
 * output loads of the logic's inputs
-CL0 t0 0 5f
-CL1 t1 0 5f
-CL2 t2 0 5f
-CL3 t3 0 5f
-CL4 t4 0 5f
-CL5 t5 0 5f
-CL6 t6 0 5f
-CL7 t7 0 5f
-CL8 t8 0 5f
-CL9 t9 0 5f
-CL10 t10 0 5f
-CL11 t11 0 5f
-CL12 t12 0 5f
-CL13 t13 0 5f
-CL14 t14 0 5f
-CL15 t15 0 5f
-CL16 t16 0 5f
-CL17 t17 0 5f
-CL18 t18 0 5f
-CL19 t19 0 5f
-CL20 t20 0 5f
-CL21 t21 0 5f
-CL22 t22 0 5f
-CL23 t23 0 5f
-CL24 t24 0 5f
-CL25 t25 0 5f
-CL26 t26 0 5f
-CL27 t27 0 5f
-CL28 t28 0 5f
-CL29 t29 0 5f
-CL30 t30 0 5f
-CLD clkd 0 5f
+* Each T feeds the ones count: an sg13g2_xor2_1 input, pin A 5.745 fF in sg13g2_stdcell_typ_1p20V_25C.lib,
+* plus 15 fF of wire. CLKD clocks the registers: an sg13g2_dfrbp_1 input, pin CLK 2.796 fF in the same
+* Liberty, plus 15 fF of wire.
+CL0 t0 0 20.75f
+CL1 t1 0 20.75f
+CL2 t2 0 20.75f
+CL3 t3 0 20.75f
+CL4 t4 0 20.75f
+CL5 t5 0 20.75f
+CL6 t6 0 20.75f
+CL7 t7 0 20.75f
+CL8 t8 0 20.75f
+CL9 t9 0 20.75f
+CL10 t10 0 20.75f
+CL11 t11 0 20.75f
+CL12 t12 0 20.75f
+CL13 t13 0 20.75f
+CL14 t14 0 20.75f
+CL15 t15 0 20.75f
+CL16 t16 0 20.75f
+CL17 t17 0 20.75f
+CL18 t18 0 20.75f
+CL19 t19 0 20.75f
+CL20 t20 0 20.75f
+CL21 t21 0 20.75f
+CL22 t22 0 20.75f
+CL23 t23 0 20.75f
+CL24 t24 0 20.75f
+CL25 t25 0 20.75f
+CL26 t26 0 20.75f
+CL27 t27 0 20.75f
+CL28 t28 0 20.75f
+CL29 t29 0 20.75f
+CL30 t30 0 20.75f
+CLD clkd 0 17.8f
 
 * logic reset, released once the phases run; a segment that restarts later loads the logic's registers instead
 VRST rst 0 pwl({-tshift} 0 {2u-tshift} 0 {2.002u-tshift} {vddd})

@@ -305,3 +305,31 @@ Phase generator bench at ff_hot
    ff_hot the UP comparator's threshold in the circuit sits 1.2 mV above VRP, so the UP enable never rose and the
    bench printed nothing. It now drives 6 mV beyond, 1 mV past the 5 mV that the threshold may lie from the
    reference; the decision time at 1 mV stays with the start-up bench.
+
+Flash outputs and thin-oxide stress
+-----------------------------------
+
+Buffered flash outputs (design review row 23)
+   Each unit now drives T through a minimum thin-oxide inverter from TBI, and an equal inverter on TI drives TD
+   into about 21 fF of MIM, so both latch nodes carry the same gate and Miller load in either held state (four
+   devices and one capacitor a unit, 124 transistors in all). The logic's loads are an sg13g2_xor2_1 input (pin A,
+   5.745 fF, sg13g2_stdcell_typ_1p20V_25C.lib) and 15 fF of wire on each T, and an sg13g2_dfrbp_1 CLK pin
+   (2.796 fF) and 15 fF on CLKD. The flash bench with 20.75 fF on each T still reads every 0.25 mV step at tt
+   and ff_hot (thr_err_mv 0.188 and 0.2055, as before, no wrong, late or lost reading). In 4-cycle converts at tt
+   started side by side the macro went from 408 to 493 CPU-s (62.8 to 75.8 CPU-s a microsecond, 1,213 to 1,274
+   points a cycle, one stop each), err_lsb 0.603 to 0.601, the flash reading exact in both.
+
+Thin-oxide stress at the rails
+   At ff_hot VDDD is itself 1.32 V, so the 1.32 V rule leaves no room for any excursion past a rail. At 10 ps steps
+   (flash_stress, per device) the latch devices see 1.3207 V, as before the buffers (TI and TBI 0.28 mV above
+   VDDD at the strobe and 0.68 mV below VSS as the losing side's pull-down gate falls), and each buffer nmos sees
+   1.3221 V. The flash bench, per device now but at its own 20 ns step, prints 1.372 V at ff_hot, with TI and
+   TBI of units 20, 21 and 31 up to 35 mV past the rails; whether that is the integration alone is not known
+   yet (flash_stress holds only the units at taps 1 and 31). An inverter's output rises about 2 mV above VDDD
+   through its own gate-drain capacitance as its input starts to rise, before it falls. Every switching CMOS output does this, so the logic's own cells would too. In
+   the level shifter (10 ps steps, 1.368 V) MID rises 48 mV above VDDD as IN starts to rise and dips 34 mV below
+   VSS as it falls, because the thick-oxide devices' channel charge goes into MID while they turn off. The bump
+   hardly changes with the device sizes (nmos 0.5 to 4 um, pmos 1 to 8 um: 1.366 to 1.373 V), 10 to 40 fF of
+   MIM on MID brought it to 1.364 to 1.353 V for 0.1 to 0.4 ns more fall delay, and an rppd delay on the pmos gate
+   took the rise bump down but deepened the dip (1.361 and 1.457 V). Not mended: the rule needs a tolerance or a
+   reading at DC, or VDDD held below 1.32 V.
