@@ -98,7 +98,6 @@ XCT30 t30 0 cparasitic c=20.75f
 .save v(xf.tap25) v(xf.tap26) v(xf.tap27) v(xf.tap28) v(xf.tap29) v(xf.tap30) v(xf.tap31)
 .save v(xf.xlatch1.ti) v(xf.xlatch2.ti) v(xf.xlatch3.ti) v(xf.xlatch4.ti) v(xf.xlatch5.ti) v(xf.xlatch6.ti) v(xf.xlatch7.ti) v(xf.xlatch8.ti) v(xf.xlatch9.ti) v(xf.xlatch10.ti) v(xf.xlatch11.ti) v(xf.xlatch12.ti) v(xf.xlatch13.ti) v(xf.xlatch14.ti) v(xf.xlatch15.ti) v(xf.xlatch16.ti) v(xf.xlatch17.ti) v(xf.xlatch18.ti) v(xf.xlatch19.ti) v(xf.xlatch20.ti) v(xf.xlatch21.ti) v(xf.xlatch22.ti) v(xf.xlatch23.ti) v(xf.xlatch24.ti) v(xf.xlatch25.ti) v(xf.xlatch26.ti) v(xf.xlatch27.ti) v(xf.xlatch28.ti) v(xf.xlatch29.ti) v(xf.xlatch30.ti) v(xf.xlatch31.ti)
 .save v(xf.xlatch1.tbi) v(xf.xlatch2.tbi) v(xf.xlatch3.tbi) v(xf.xlatch4.tbi) v(xf.xlatch5.tbi) v(xf.xlatch6.tbi) v(xf.xlatch7.tbi) v(xf.xlatch8.tbi) v(xf.xlatch9.tbi) v(xf.xlatch10.tbi) v(xf.xlatch11.tbi) v(xf.xlatch12.tbi) v(xf.xlatch13.tbi) v(xf.xlatch14.tbi) v(xf.xlatch15.tbi) v(xf.xlatch16.tbi) v(xf.xlatch17.tbi) v(xf.xlatch18.tbi) v(xf.xlatch19.tbi) v(xf.xlatch20.tbi) v(xf.xlatch21.tbi) v(xf.xlatch22.tbi) v(xf.xlatch23.tbi) v(xf.xlatch24.tbi) v(xf.xlatch25.tbi) v(xf.xlatch26.tbi) v(xf.xlatch27.tbi) v(xf.xlatch28.tbi) v(xf.xlatch29.tbi) v(xf.xlatch30.tbi) v(xf.xlatch31.tbi)
-.save v(xf.xlatch1.td) v(xf.xlatch2.td) v(xf.xlatch3.td) v(xf.xlatch4.td) v(xf.xlatch5.td) v(xf.xlatch6.td) v(xf.xlatch7.td) v(xf.xlatch8.td) v(xf.xlatch9.td) v(xf.xlatch10.td) v(xf.xlatch11.td) v(xf.xlatch12.td) v(xf.xlatch13.td) v(xf.xlatch14.td) v(xf.xlatch15.td) v(xf.xlatch16.td) v(xf.xlatch17.td) v(xf.xlatch18.td) v(xf.xlatch19.td) v(xf.xlatch20.td) v(xf.xlatch21.td) v(xf.xlatch22.td) v(xf.xlatch23.td) v(xf.xlatch24.td) v(xf.xlatch25.td) v(xf.xlatch26.td) v(xf.xlatch27.td) v(xf.xlatch28.td) v(xf.xlatch29.td) v(xf.xlatch30.td) v(xf.xlatch31.td)
 .csparam supply={vdd}
 .csparam logic={vddd}
 .csparam cycles=24
@@ -295,27 +294,22 @@ if kick_failed > 0
   let tap_kick_mv = 1e6
 end
 
-* find the largest voltage across the terminals of any one thin-oxide device of the units
-* Each unit's thin-oxide devices are its VDDD latch (TI, TBI), the buffer from TBI to T and the
-* mirror from TI to TD, each with its source and bulk on VDDD or VSS. Every pair of terminals that
-* one of them joins is taken on its own; the step follows the run's error control, so
-* benches/flash_stress.sp, at 10 ps steps, gives the figure that counts.
-let lv_stress_v = 0
+* take the largest excursion of the outputs and latch nodes past the VDDD rails
+* The units hold no thin-oxide device (scripts/devices.tcl). T drives the logic's thin-oxide inputs.
+* The step follows the run's error control, so benches/flash_stress.sp, at 10 ps steps, gives the
+* figures that count.
+let t_past_rail_mv = 0
+let latch_past_rail_mv = 0
 let k = 0
 while k < 31
   let u = k + 1
   set un = "$&u"
+  let to = v(t$&k)
+  let t_past_rail_mv = max(t_past_rail_mv, 1e3*max(vecmax(to - logic), vecmax(-to)))
   let ti = v(xf.xlatch{$un}.ti)
   let tbi = v(xf.xlatch{$un}.tbi)
-  let td = v(xf.xlatch{$un}.td)
-  let to = v(t$&k)
-  let s = max(vecmax(abs(ti - tbi)), vecmax(abs(to - tbi)))
-  let s = max(s, vecmax(abs(td - ti)))
-  let s = max(s, max(vecmax(abs(logic - ti)), vecmax(abs(ti))))
-  let s = max(s, max(vecmax(abs(logic - tbi)), vecmax(abs(tbi))))
-  let s = max(s, max(vecmax(abs(logic - to)), vecmax(abs(to))))
-  let s = max(s, max(vecmax(abs(logic - td)), vecmax(abs(td))))
-  let lv_stress_v = max(lv_stress_v, s)
+  let s = max(max(vecmax(ti - logic), vecmax(-ti)), max(vecmax(tbi - logic), vecmax(-tbi)))
+  let latch_past_rail_mv = max(latch_past_rail_mv, 1e3*s)
   let k = k + 1
 end
 
@@ -349,6 +343,7 @@ echo "idda_unit_ua = $&idda_unit_ua"
 echo "iddd_ua = $&iddd_ua"
 echo "kick_mv = $&kick_mv"
 echo "tap_kick_mv = $&tap_kick_mv"
-echo "lv_stress_v = $&lv_stress_v"
+echo "t_past_rail_mv = $&t_past_rail_mv"
+echo "latch_past_rail_mv = $&latch_past_rail_mv"
 .endc
 .end

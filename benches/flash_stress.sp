@@ -1,4 +1,4 @@
-* flash unit decisions and thin-oxide stress at fine time steps
+* flash unit decisions and output excursions at fine time steps
 
 * supplies
 VDD vdda 0 {vdd}
@@ -43,7 +43,7 @@ XCTH th 0 cparasitic c=20.75f
 * A coarse step makes the latch edges overshoot by a millivolt or two in the
 * integration alone, so this bench steps at 10 ps.
 .tran 10p 1100n
-.save v(stf) v(tl) v(th) v(xll.ti) v(xll.tbi) v(xll.td) v(xlh.ti) v(xlh.tbi) v(xlh.td)
+.save v(stf) v(tl) v(th) v(xll.ti) v(xll.tbi) v(xlh.ti) v(xlh.tbi)
 .csparam supply={vdd}
 .csparam logic={vddd}
 
@@ -72,25 +72,22 @@ if timed ne 4
   let tdec_1mv_ns = 1e6
 end
 
-* take the largest voltage across the terminals of any one thin-oxide device
-* Each unit's thin-oxide devices are its VDDD latch (TI, TBI), the buffer from TBI to T and the
-* mirror from TI to TD, each with its source and bulk on VDDD or VSS.
-let lv_stress_v = 0
+* take the largest excursion past the VDDD rails
+* The units hold no thin-oxide device (scripts/devices.tcl). T drives the logic's thin-oxide inputs,
+* so its excursion past VDDD or VSS is printed, with that of the latch nodes.
+let t_past_rail_mv = 0
+let latch_past_rail_mv = 0
 foreach unit l h
+  let to = v(t$unit)
+  let t_past_rail_mv = max(t_past_rail_mv, 1e3*max(vecmax(to - logic), vecmax(-to)))
   let ti = v(xl{$unit}.ti)
   let tbi = v(xl{$unit}.tbi)
-  let td = v(xl{$unit}.td)
-  let to = v(t$unit)
-  let s = max(vecmax(abs(ti - tbi)), vecmax(abs(to - tbi)))
-  let s = max(s, vecmax(abs(td - ti)))
-  let s = max(s, max(vecmax(abs(logic - ti)), vecmax(abs(ti))))
-  let s = max(s, max(vecmax(abs(logic - tbi)), vecmax(abs(tbi))))
-  let s = max(s, max(vecmax(abs(logic - to)), vecmax(abs(to))))
-  let s = max(s, max(vecmax(abs(logic - td)), vecmax(abs(td))))
-  let lv_stress_v = max(lv_stress_v, s)
+  let s = max(max(vecmax(ti - logic), vecmax(-ti)), max(vecmax(tbi - logic), vecmax(-tbi)))
+  let latch_past_rail_mv = max(latch_past_rail_mv, 1e3*s)
 end
 
 echo "tdec_1mv_ns = $&tdec_1mv_ns"
-echo "lv_stress_v = $&lv_stress_v"
+echo "t_past_rail_mv = $&t_past_rail_mv"
+echo "latch_past_rail_mv = $&latch_past_rail_mv"
 .endc
 .end

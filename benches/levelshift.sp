@@ -1,4 +1,4 @@
-* level shifter delay, current and low-voltage device stress
+* level shifter delay, edges, current and output excursions
 
 * supplies
 VDA vdda 0 {vdd}
@@ -8,9 +8,10 @@ VDD vddd 0 {vddd}
 VIN in_src 0 pulse(0 {vdd} 50n 2n 2n 248n 500n)
 RIN in_src in 500
 
-* shifter under test, loaded by the bridge input and its wire
+* shifter under test, loaded as CLKD in the macro: its 20 fF wire estimate in cells/trident.spice and the
+* harness's register clock pin with its wire (17.8 fF)
 XLS in out vdda vddd 0 levelshift
-XCW out 0 cparasitic c=10f
+XCW out 0 cparasitic c=37.8f
 
 .tran 10p 1050n
 .save v(in) v(out) v(xls.mid) i(VDA) i(VDD)
@@ -50,20 +51,36 @@ meas tran qd integ i(VDD) from=40n to=1040n > /dev/null
 let idda_ua = -1e6*qa/1000n
 let iddd_ua = -1e6*qd/1000n
 
-* find the largest voltage across any thin-oxide device
-let m = v(xls.mid)
+* time the output edges, 10 to 90 %
+let lo10 = 0.1*logic
+let hi90 = 0.9*logic
+let tr_s = -1
+let tf_s = -1
+meas tran tr_s trig v(out) val=$&lo10 rise=2 targ v(out) val=$&hi90 rise=2 > /dev/null
+meas tran tf_s trig v(out) val=$&hi90 fall=2 targ v(out) val=$&lo10 fall=2 > /dev/null
+let tls_edge_rise_ns = 1e9*tr_s
+let tls_edge_fall_ns = 1e9*tf_s
+if (tr_s eq -1) | (tf_s eq -1)
+  echo "ERROR: levelshift output edges not timed"
+  let tls_edge_rise_ns = 1e6
+  let tls_edge_fall_ns = 1e6
+end
+
+* take the largest excursion past the VDDD rails
+* The shifter holds no thin-oxide device (scripts/devices.tcl). OUT clocks the logic's thin-oxide
+* inputs, so its excursion is printed, with MID's.
 let o = v(out)
-let stress = vecmax(abs(o - m))
-let stress = max(stress, vecmax(abs(logic - m)))
-let stress = max(stress, vecmax(abs(logic - o)))
-let stress = max(stress, vecmax(abs(m)))
-let stress = max(stress, vecmax(abs(o)))
-let lv_stress_v = stress
+let m = v(xls.mid)
+let out_past_rail_mv = 1e3*max(vecmax(o - logic), vecmax(-o))
+let mid_past_rail_mv = 1e3*max(vecmax(m - logic), vecmax(-m))
 
 echo "tls_rise_ns = $&tls_rise_ns"
 echo "tls_fall_ns = $&tls_fall_ns"
 echo "idda_ua = $&idda_ua"
 echo "iddd_ua = $&iddd_ua"
-echo "lv_stress_v = $&lv_stress_v"
+echo "tls_edge_rise_ns = $&tls_edge_rise_ns"
+echo "tls_edge_fall_ns = $&tls_edge_fall_ns"
+echo "out_past_rail_mv = $&out_past_rail_mv"
+echo "mid_past_rail_mv = $&mid_past_rail_mv"
 .endc
 .end

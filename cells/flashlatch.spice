@@ -25,19 +25,20 @@ XMd1 TBI outP VSS VSS sg13_hv_nmos w=0.15u l=0.45u
 XMd2 TI outN VSS VSS sg13_hv_nmos w=0.15u l=0.45u
 
 * VDDD latch (TI is the unit's output level, TBI its complement)
-XMlp1 TI TBI VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
-XMln1 TI TBI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMlp2 TBI TI VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
-XMln2 TBI TI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Thick oxide on VDDD: the set and reset gates swing to VDDA and kick TI and TBI past the rails,
+* which at ff_hot (VDDD = 1.32 V) a thin-oxide device may not take.
+XMlp1 TI TBI VDDD VDDD sg13_hv_pmos w=0.3u l=0.45u
+XMln1 TI TBI VSS VSS sg13_hv_nmos w=0.15u l=0.45u
+XMlp2 TBI TI VDDD VDDD sg13_hv_pmos w=0.3u l=0.45u
+XMln2 TBI TI VSS VSS sg13_hv_nmos w=0.15u l=0.45u
 
-* output buffer and its mirror
-* T leaves through an inverter from TBI, so the routed logic input hangs on no latch node.
-* An equal inverter on TI, loaded like T, keeps both latch nodes evenly loaded in
-* either held state and through every edge (design review row 23).
-XMbp1 T TBI VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
-XMbn1 T TBI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMbp2 TD TI VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
-XMbn2 TD TI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* about 21 fF, the routed load of T (an sg13g2_xor2_1 input and 15 fF of wire)
-XCTD TD VSS cap_cmim w=3.7u l=3.7u
+* output buffer
+* T leaves through a thick-oxide inverter from TBI, since T's own edges overshoot the rails.
+XMbp T TBI VDDD VDDD sg13_hv_pmos w=0.8u l=0.45u  ; input charge matches the smallest MIM
+XMbn T TBI VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+
+* load on TI equal to the buffer's input
+* The smallest MIM stands in for the buffer's input: 2.13 and 2.11 fF over a VDDD swing at tt
+* (benches/buffer_cin.sp).
+XCTI TI VSS cap_cmim w=1.14u l=1.14u
 .ends flashlatch

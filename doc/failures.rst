@@ -115,14 +115,15 @@ Flash operating point when strobed
 Thin-oxide stress of the output latch
    The flash bench, at its 20 ns largest step, shows the latch edges 1 to 4 mV past VDDD, most of it from the
    integration. At 10 ps steps the peak is 1.321 V at ff_hot: the pull-down's channel charge pulls its drain below
-   VSS at the end of each set. Not mended.
+   VSS at the end of each set. Mended with a thick-oxide latch ("Flash outputs and thin-oxide stress").
 
 Level shifter crossbar
    The first shifter had a cross-coupled pair (eight devices). It was replaced by a thick-oxide inverter on VDDD
    followed by a thin-oxide inverter (four devices), because the 32 shifters were a tenth of the devices in every
    whole-macro run. Its threshold lies below VDDA/2, so the bench reads a small negative rise delay; the bench now
    fails only when an edge is missing. It overshoots to 1.37 V across a thin-oxide device at ff_hot, over the
-   1.32 V limit, as the cross-coupled one did (1.34 V). Not mended yet.
+   1.32 V limit, as the cross-coupled one did (1.34 V). Mended with a thick-oxide output inverter ("Flash
+   outputs and thin-oxide stress").
 
 Flash cost per cycle
    The flash holds 620 of the macro's 1,048 transistors, and every transistor costs about the same at each Newton
@@ -309,27 +310,73 @@ Phase generator bench at ff_hot
 Flash outputs and thin-oxide stress
 -----------------------------------
 
-Buffered flash outputs (design review row 23)
-   Each unit now drives T through a minimum thin-oxide inverter from TBI, and an equal inverter on TI drives TD
-   into about 21 fF of MIM, so both latch nodes carry the same gate and Miller load in either held state (four
-   devices and one capacitor a unit, 124 transistors in all). The logic's loads are an sg13g2_xor2_1 input (pin A,
-   5.745 fF, sg13g2_stdcell_typ_1p20V_25C.lib) and 15 fF of wire on each T, and an sg13g2_dfrbp_1 CLK pin
-   (2.796 fF) and 15 fF on CLKD. The flash bench with 20.75 fF on each T still reads every 0.25 mV step at tt
-   and ff_hot (thr_err_mv 0.188 and 0.2055, as before, no wrong, late or lost reading). In 4-cycle converts at tt
-   started side by side the macro went from 408 to 493 CPU-s (62.8 to 75.8 CPU-s a microsecond, 1,213 to 1,274
-   points a cycle, one stop each), err_lsb 0.603 to 0.601, the flash reading exact in both.
+Thin-oxide output buffer with a mirror (design review row 23)
+   The first buffer drove T through a minimum thin-oxide inverter from TBI, and an equal inverter on TI drove
+   about 21 fF of MIM, so that both latch nodes carried the same load (four devices and one capacitor a unit, 124
+   transistors in all). The flash bench with 20.75 fF on each T still read every 0.25 mV step (thr_err_mv 0.188
+   at tt and 0.2055 at ff_hot), but 4-cycle converts at tt started side by side went from 62.8 to 75.8 CPU-s a
+   microsecond and from 1,213 to 1,274 points a cycle. Replaced by the thick-oxide latch and buffer below.
 
 Thin-oxide stress at the rails
    At ff_hot VDDD is itself 1.32 V, so the 1.32 V rule leaves no room for any excursion past a rail. At 10 ps steps
-   (flash_stress, per device) the latch devices see 1.3207 V, as before the buffers (TI and TBI 0.28 mV above
-   VDDD at the strobe and 0.68 mV below VSS as the losing side's pull-down gate falls), and each buffer nmos sees
-   1.3221 V. The flash bench, per device now but at its own 20 ns step, prints 1.372 V at ff_hot, with TI and
-   TBI of units 20, 21 and 31 up to 35 mV past the rails; whether that is the integration alone is not known
-   yet (flash_stress holds only the units at taps 1 and 31). An inverter's output rises about 2 mV above VDDD
-   through its own gate-drain capacitance as its input starts to rise, before it falls. Every switching CMOS output does this, so the logic's own cells would too. In
-   the level shifter (10 ps steps, 1.368 V) MID rises 48 mV above VDDD as IN starts to rise and dips 34 mV below
-   VSS as it falls, because the thick-oxide devices' channel charge goes into MID while they turn off. The bump
-   hardly changes with the device sizes (nmos 0.5 to 4 um, pmos 1 to 8 um: 1.366 to 1.373 V), 10 to 40 fF of
+   (flash_stress) the thin-oxide latch saw 1.3207 V, because the thick-oxide set and reset devices, whose gates
+   swing to VDDA, kick TI and TBI through their gate-drain capacitance (0.28 mV above VDDD at the strobe, 0.68 mV
+   below VSS as the losing side's gate falls). The thin-oxide buffer's nmos saw 1.3221 V, because T rises about
+   2 mV above VDDD through the buffer's own gate-drain capacitance as TBI starts to rise. The bench's supplies
+   are ideal sources, so no supply impedance takes part. Every switching inverter does this, so no thin-oxide
+   device can switch on VDDD at ff_hot and stay within the rule.
+
+   In the level shifter (10 ps steps, 1.368 V) MID rose 48 mV above VDDD as IN started to rise and dipped 34 mV
+   below VSS as it fell, because the thick-oxide devices' channel charge goes into MID while they turn off. The
+   bump hardly changed with the device sizes (nmos 0.5 to 4 um, pmos 1 to 8 um: 1.366 to 1.373 V), 10 to 40 fF of
    MIM on MID brought it to 1.364 to 1.353 V for 0.1 to 0.4 ns more fall delay, and an rppd delay on the pmos gate
-   took the rise bump down but deepened the dip (1.361 and 1.457 V). Not mended: the rule needs a tolerance or a
-   reading at DC, or VDDD held below 1.32 V.
+   took the rise bump down but deepened the dip (1.361 and 1.457 V).
+
+   Mended by building the VDDD side of each unit and the whole level shifter from sg13_hv devices, so the macro
+   holds no thin-oxide device (``scripts/devices.tcl``). The unit's latch is 0.3/0.45 um pmos and 0.15/0.45 um
+   nmos, its buffer 0.8/0.3 um, and the smallest MIM on TI matches the buffer's input (buffer_cin: 2.13 against
+   2.11 fF at tt, 2.33 against 1.80 at ss_cold, 1.94 against 2.41 at ff_hot). The shifter's output inverter is
+   1/2.5 um at 0.45 um.
+
+   The flash bench with 20.75 fF on each T reads every 0.25 mV step as before (thr_err_mv 0.188 at tt, 0.2055 at
+   ff_hot and 0.172 at ss_cold, no wrong, late or lost reading; tdec_flash_ns 8.98, 8.48 and 11.35). In 4-cycle
+   converts at tt started side by side, the macro took 59.18 CPU-s a microsecond and 1,195 points a cycle, against
+   59.40 and 1,213 on commit 86d8722 without buffers (385 and 386 CPU-s, one stop each, err_lsb 0.605 and 0.603).
+   The shifter's delay is at most 2.27 ns and its edges at most 3.09 ns at ss_cold into 37.8 fF.
+
+Thick-oxide edges at the logic's inputs
+   The thick-oxide buffer's gate-drain charge lifts T above VDDD as TBI rises, by 17.8 mV at ff_hot
+   (flash_stress), where the thin-oxide buffer lifted it 2 mV. The logic's thin-oxide inputs see that excursion.
+   Slower latch edges and a smaller buffer reduce it, but a latch pmos longer than 0.45 um moves one of the
+   flash bench's threshold brackets by a step, and MIM on both latch nodes stopped the flash bench:
+
+   =======================================================  =========  ==========  ====================================================
+   Unit (latch pmos length, buffer n/p, MIM on TI and TBI)  T past a   thr_err_mv  Outcome
+                                                            rail (mV)  at tt
+   =======================================================  =========  ==========  ====================================================
+   0.45 um, 0.3/0.8 um, 2.13 fF and none (taken)            17.8       0.188       balanced
+   2 um, 0.15/0.4 um, 3.25 and 2.13 fF                      3.64       0.313       0.2955 at ff_hot
+   1 um, 0.15/0.4 um, 3.25 and 2.13 fF                      not run    0.313
+   2 um, 0.15/0.4 um, 2.13 fF and none                      not run    0.313       TI 1 fF heavier than TBI
+   0.45 um, 0.15/0.4 um, 3.25 and 2.13 fF                   8.73       none        'timestep too small' at node vrp, first strobe at tt
+   0.45 um, 0.15/0.4 um, 5.66 and 4.50 fF                   7.65       not run
+   0.45 um, 0.15/0.4 um, 2.13 fF and none                   10.2       0.188       TI 1 fF heavier than TBI
+   =======================================================  =========  ==========  ====================================================
+
+   T past a rail is from flash_stress at ff_hot (10 ps steps) and thr_err_mv from the flash bench at tt. Not
+   mended.
+
+   The shifter's output inverter lifts CLKD the same way, by 44.0 mV at ff_hot into 37.8 fF. Smaller output
+   inverters halve it but slow the clock edges at ss_cold (levelshift, 10 to 90 %):
+
+   =========================================  ==============  =====================  ======================
+   Input stage n/p, output inverter n/p (um)  Past a rail at  Edges at ff_hot, rise  Edges at ss_cold, rise
+                                              ff_hot (mV)     and fall (ns)          and fall (ns)
+   =========================================  ==============  =====================  ======================
+   1/4, 1/2.5 (taken)                         44.0            0.83, 0.71             3.09, 1.49
+   1/4, 0.5/1.2                               26.2            1.60, 1.36             6.05, 3.13
+   0.5/2, 0.5/1.2                             24.8            1.60, 1.36             6.05, 3.14
+   1/4, 0.3/0.8                               18.2            2.33, 2.05             8.82, 5.47
+   =========================================  ==============  =====================  ======================
+
+   The fast edges were kept for the logic's clock. Not mended.

@@ -35,12 +35,12 @@ proc read_cells {files} {
     return $cells
 }
 
-proc transistors {cells name} {
-    if {[string match -nocase sg13_*mos $name]} { return 1 }
+proc transistors {cells name {pattern sg13_*mos}} {
+    if {[string match -nocase sg13_*mos $name]} { return [string match -nocase $pattern $name] }
     if {![dict exists $cells $name]} { return 0 }
     set total 0
     foreach child [dict get $cells $name] {
-        incr total [transistors $cells $child]
+        incr total [transistors $cells $child $pattern]
     }
     return $total
 }
@@ -48,12 +48,15 @@ proc transistors {cells name} {
 set cells [read_cells [glob [file join [file dirname [info script]] .. cells *.spice]]]
 set top [expr {$argc ? [lindex $argv 0] : "trident"}]
 
-# count each instance of the top cell by its subcircuit
+# count each instance of the top cell by its subcircuit, and its thin-oxide share
 set blocks [dict create]
+set thin [dict create]
 foreach child [dict get $cells $top] {
     dict incr blocks $child [transistors $cells $child]
+    dict incr thin $child [transistors $cells $child sg13_lv_*]
 }
+puts [format "%-12s %5s %10s" block all "thin oxide"]
 dict for {block count} $blocks {
-    if {$count} { puts [format "%-12s %5d" $block $count] }
+    if {$count} { puts [format "%-12s %5d %10d" $block $count [dict get $thin $block]] }
 }
-puts [format "%-12s %5d" total [transistors $cells $top]]
+puts [format "%-12s %5d %10d" total [transistors $cells $top] [transistors $cells $top sg13_lv_*]]

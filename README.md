@@ -47,8 +47,8 @@ at every corner (`tgate`). Shortest gap 7.7 ns at tt, 9.6 ns at ss_hot, 9.2 ns a
 shortest phase 152.4 ns at ss_hot, STW rising 1.48 to 2.24 ns after P2's switches open and STF ending 2.21 to
 3.39 ns after P1's (`phasegen` at the four corners). Wrap comparator thresholds in the circuit within 2.3 mV of VRP
 and VRN at ss_hot, ss_cold and ff_hot (`wrap_threshold`, which stopped with 'timestep too small' at tt). Wrap
-decision at 1 mV 3.96 ns at tt and 6.17 ns at ss_hot, 3.56 ns before P3 at ff_hot (`startup`). Level shifter fall
-delay 1.3 ns at ss_cold (`levelshift`).
+decision at 1 mV 3.96 ns at tt and 6.17 ns at ss_hot, 3.56 ns before P3 at ff_hot (`startup`). Level shifter
+delay at most 2.27 ns and CLKD edges (10 to 90 %) at most 3.09 ns at ss_cold into 37.8 fF (`levelshift`).
 
 ## Running it
 
@@ -88,9 +88,13 @@ Each ngspice run uses one thread on one core. The largest deck is the whole macr
 |---|---|
 | phase generator | 164 |
 | integrator (OTA, switches, wrap comparators and their gating) | 255 |
-| flash (ladder, bias and 31 units of a preamplifier and a latch, 20 devices each) | 625 |
+| flash (ladder, bias and 31 units of a preamplifier, a latch and an output buffer, 22 devices each) | 687 |
 | CLKD level shifter | 4 |
-| whole macro | 1,048 |
+| whole macro | 1,110 |
+
+Every transistor is an sg13_hv device. The VDDD latch and output buffer of each flash unit and the CLKD level
+shifter are thick-oxide as well, because at ff_hot VDDD is 1.32 V and any switching edge carries a node past a
+rail (design failures, "Flash outputs and thin-oxide stress").
 
 A 128-cycle run is 137 clocked cycles (68.5 us) with its start, in segments at reltol 2e-3 with KLU and trtol 1
 (schematic). Each run prints its own stops, CPU-s a microsecond and time points a cycle when it ends:
