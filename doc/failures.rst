@@ -339,9 +339,10 @@ Thin-oxide stress at the rails
    1/2.5 um at 0.45 um.
 
    The flash bench with 20.75 fF on each T reads every 0.25 mV step as before (thr_err_mv 0.188 at tt, 0.2055 at
-   ff_hot and 0.172 at ss_cold, no wrong, late or lost reading; tdec_flash_ns 8.98, 8.48 and 11.35). In 4-cycle
-   converts at tt started side by side, the macro took 59.18 CPU-s a microsecond and 1,195 points a cycle, against
-   59.40 and 1,213 on commit 86d8722 without buffers (385 and 386 CPU-s, one stop each, err_lsb 0.605 and 0.603).
+   ff_hot and 0.172 at ss_cold, no wrong, late or lost reading; tdec_flash_ns 8.98, 8.48 and 11.35). In two pairs
+   of 4-cycle converts at tt, each pair started side by side, the macro took 59.18 and 48.67 CPU-s a microsecond
+   and 1,195 points a cycle, against 59.40 and 47.41 and 1,213 on commit 86d8722 without buffers (one stop each,
+   err_lsb 0.605 against 0.603).
    The shifter's delay is at most 2.27 ns and its edges at most 3.09 ns at ss_cold into 37.8 fF.
 
 Thick-oxide edges at the logic's inputs

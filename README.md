@@ -118,6 +118,11 @@ changes to the flash were measured and none was taken (design failures, "Flash c
 figure stays open in `signoff/pending`. The stops, their cause and the settings tried are described in
 `doc/simulation.rst`.
 
+The output buffers of the flash (design review, row 23) cost at most 3 %. Two pairs of 4-cycle converts at tt,
+each pair started side by side, took 59.18 and 48.67 CPU-s a microsecond with the buffers and the loads of the
+logic's inputs, against 59.40 and 47.41 on commit 86d8722 without them (385 and 316 against 386 and 308 CPU-s, one
+stop each, 1,195 against 1,213 points a cycle, schematic).
+
 Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
 | Bench | Time of one run | Runs in a sign-off |
