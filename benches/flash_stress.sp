@@ -1,4 +1,4 @@
-* flash unit decisions and thin-oxide stress at fine time steps
+* flash unit decisions and output excursions at fine time steps
 
 * supplies
 VDD vdda 0 {vdd}
@@ -35,13 +35,15 @@ XPL vol tapl outpl outnl vbp vdda 0 preamp_p
 XLL outpl outnl stfb tl vdda vddd 0 flashlatch
 XPH voh taph outph outnh vbn vdda 0 preamp_n
 XLH outph outnh stfb th vdda vddd 0 flashlatch
-XCTL tl 0 cparasitic c=10f
-XCTH th 0 cparasitic c=10f
+* routed logic inputs as in benches/macro_harness.inc: an sg13g2_xor2_1 input (pin A, 5.745 fF,
+* sg13g2_stdcell_typ_1p20V_25C.lib) and 15 fF of wire
+XCTL tl 0 cparasitic c=20.75f
+XCTH th 0 cparasitic c=20.75f
 
 * A coarse step makes the latch edges overshoot by a millivolt or two in the
 * integration alone, so this bench steps at 10 ps.
 .tran 10p 1100n
-.save v(stf) v(tl) v(th) v(xll.tb) v(xlh.tb)
+.save v(stf) v(tl) v(th) v(xll.ti) v(xll.tbi) v(xlh.ti) v(xlh.tbi)
 .csparam supply={vdd}
 .csparam logic={vddd}
 
@@ -70,12 +72,22 @@ if timed ne 4
   let tdec_1mv_ns = 1e6
 end
 
-* take the spread of all thin-oxide terminals
-let high_v = max(max(vecmax(v(tl)), vecmax(v(xll.tb))), max(vecmax(v(th)), vecmax(v(xlh.tb))))
-let low_v = min(min(vecmin(v(tl)), vecmin(v(xll.tb))), min(vecmin(v(th)), vecmin(v(xlh.tb))))
-let lv_stress_v = max(high_v, logic) - min(low_v, 0)
+* take the largest excursion past the VDDD rails
+* The units hold no thin-oxide device (scripts/devices.tcl). T drives the logic's thin-oxide inputs,
+* so its excursion past VDDD or VSS is printed, with that of the latch nodes.
+let t_past_rail_mv = 0
+let latch_past_rail_mv = 0
+foreach unit l h
+  let to = v(t$unit)
+  let t_past_rail_mv = max(t_past_rail_mv, 1e3*max(vecmax(to - logic), vecmax(-to)))
+  let ti = v(xl{$unit}.ti)
+  let tbi = v(xl{$unit}.tbi)
+  let s = max(max(vecmax(ti - logic), vecmax(-ti)), max(vecmax(tbi - logic), vecmax(-tbi)))
+  let latch_past_rail_mv = max(latch_past_rail_mv, 1e3*s)
+end
 
 echo "tdec_1mv_ns = $&tdec_1mv_ns"
-echo "lv_stress_v = $&lv_stress_v"
+echo "t_past_rail_mv = $&t_past_rail_mv"
+echo "latch_past_rail_mv = $&latch_past_rail_mv"
 .endc
 .end

@@ -21,12 +21,24 @@ XMr2 outP CKB VSS VSS sg13_hv_nmos w=0.15u l=8u
 * set and reset of the VDDD latch
 * Keep these at the smallest size: their gate charge depends on the held state,
 * and at 0.5 um it made the latch flip on every strobe below 4 mV of input.
-XMd1 TB outP VSS VSS sg13_hv_nmos w=0.15u l=0.45u
-XMd2 T outN VSS VSS sg13_hv_nmos w=0.15u l=0.45u
+XMd1 TBI outP VSS VSS sg13_hv_nmos w=0.15u l=0.45u
+XMd2 TI outN VSS VSS sg13_hv_nmos w=0.15u l=0.45u
 
-* VDDD latch
-XMlp1 T TB VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
-XMln1 T TB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMlp2 TB T VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u
-XMln2 TB T VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* VDDD latch (TI is the unit's output level, TBI its complement)
+* Thick oxide on VDDD: the set and reset gates swing to VDDA and kick TI and TBI past the rails,
+* which at ff_hot (VDDD = 1.32 V) a thin-oxide device may not take.
+XMlp1 TI TBI VDDD VDDD sg13_hv_pmos w=0.3u l=0.45u
+XMln1 TI TBI VSS VSS sg13_hv_nmos w=0.15u l=0.45u
+XMlp2 TBI TI VDDD VDDD sg13_hv_pmos w=0.3u l=0.45u
+XMln2 TBI TI VSS VSS sg13_hv_nmos w=0.15u l=0.45u
+
+* output buffer
+* T leaves through a thick-oxide inverter from TBI, since T's own edges overshoot the rails.
+XMbp T TBI VDDD VDDD sg13_hv_pmos w=0.8u l=0.45u  ; input charge matches the smallest MIM
+XMbn T TBI VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+
+* load on TI equal to the buffer's input
+* The smallest MIM stands in for the buffer's input: 2.13 and 2.11 fF over a VDDD swing at tt
+* (benches/buffer_cin.sp).
+XCTI TI VSS cap_cmim w=1.14u l=1.14u
 .ends flashlatch

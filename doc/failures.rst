@@ -115,14 +115,15 @@ Flash operating point when strobed
 Thin-oxide stress of the output latch
    The flash bench, at its 20 ns largest step, shows the latch edges 1 to 4 mV past VDDD, most of it from the
    integration. At 10 ps steps the peak is 1.321 V at ff_hot: the pull-down's channel charge pulls its drain below
-   VSS at the end of each set. Not mended.
+   VSS at the end of each set. Mended with a thick-oxide latch ("Flash outputs and thin-oxide stress").
 
 Level shifter crossbar
    The first shifter had a cross-coupled pair (eight devices). It was replaced by a thick-oxide inverter on VDDD
    followed by a thin-oxide inverter (four devices), because the 32 shifters were a tenth of the devices in every
    whole-macro run. Its threshold lies below VDDA/2, so the bench reads a small negative rise delay; the bench now
    fails only when an edge is missing. It overshoots to 1.37 V across a thin-oxide device at ff_hot, over the
-   1.32 V limit, as the cross-coupled one did (1.34 V). Not mended yet.
+   1.32 V limit, as the cross-coupled one did (1.34 V). Mended with a thick-oxide output inverter ("Flash
+   outputs and thin-oxide stress").
 
 Flash cost per cycle
    The flash holds 620 of the macro's 1,048 transistors, and every transistor costs about the same at each Newton
@@ -356,3 +357,78 @@ Wrap decision timed on spare latches
    own threshold, the up decision reaches the hold latch's output 7.49 to 9.51 ns after STW rises over the corners,
    only 0.49 ns before P3 rises at ff_hot. The spares are gone from the start-up bench, and the 4 ns budget stays
    open.
+
+Flash outputs and thin-oxide stress
+-----------------------------------
+
+Thin-oxide output buffer with a mirror (design review row 23)
+   The first buffer drove T through a minimum thin-oxide inverter from TBI, and an equal inverter on TI drove
+   about 21 fF of MIM, so that both latch nodes carried the same load (four devices and one capacitor a unit, 124
+   transistors in all). The flash bench with 20.75 fF on each T still read every 0.25 mV step (thr_err_mv 0.188
+   at tt and 0.2055 at ff_hot), but 4-cycle converts at tt started side by side went from 62.8 to 75.8 CPU-s a
+   microsecond and from 1,213 to 1,274 points a cycle. Replaced by the thick-oxide latch and buffer below.
+
+Thin-oxide stress at the rails
+   At ff_hot VDDD is itself 1.32 V, so the 1.32 V rule leaves no room for any excursion past a rail. At 10 ps steps
+   (flash_stress) the thin-oxide latch saw 1.3207 V, because the thick-oxide set and reset devices, whose gates
+   swing to VDDA, kick TI and TBI through their gate-drain capacitance (0.28 mV above VDDD at the strobe, 0.68 mV
+   below VSS as the losing side's gate falls). The thin-oxide buffer's nmos saw 1.3221 V, because T rises about
+   2 mV above VDDD through the buffer's own gate-drain capacitance as TBI starts to rise. The bench's supplies
+   are ideal sources, so no supply impedance takes part. Every switching inverter does this, so no thin-oxide
+   device can switch on VDDD at ff_hot and stay within the rule.
+
+   In the level shifter (10 ps steps, 1.368 V) MID rose 48 mV above VDDD as IN started to rise and dipped 34 mV
+   below VSS as it fell, because the thick-oxide devices' channel charge goes into MID while they turn off. The
+   bump hardly changed with the device sizes (nmos 0.5 to 4 um, pmos 1 to 8 um: 1.366 to 1.373 V), 10 to 40 fF of
+   MIM on MID brought it to 1.364 to 1.353 V for 0.1 to 0.4 ns more fall delay, and an rppd delay on the pmos gate
+   took the rise bump down but deepened the dip (1.361 and 1.457 V).
+
+   Mended by building the VDDD side of each unit and the whole level shifter from sg13_hv devices, so the macro
+   holds no thin-oxide device (``scripts/devices.tcl``). The unit's latch is 0.3/0.45 um pmos and 0.15/0.45 um
+   nmos, its buffer 0.8/0.3 um, and the smallest MIM on TI matches the buffer's input (buffer_cin: 2.13 against
+   2.11 fF at tt, 2.33 against 1.80 at ss_cold, 1.94 against 2.41 at ff_hot). The shifter's output inverter is
+   1/2.5 um at 0.45 um.
+
+   The flash bench with 20.75 fF on each T reads every 0.25 mV step as before (thr_err_mv 0.188 at tt, 0.2055 at
+   ff_hot and 0.172 at ss_cold, no wrong, late or lost reading; tdec_flash_ns 8.98, 8.48 and 11.35). In two pairs
+   of 4-cycle converts at tt, each pair started side by side, the macro took 59.18 and 48.67 CPU-s a microsecond
+   and 1,195 points a cycle, against 59.40 and 47.41 and 1,213 on commit 86d8722 without buffers (one stop each,
+   err_lsb 0.605 against 0.603).
+   The shifter's delay is at most 2.27 ns and its edges at most 3.09 ns at ss_cold into 37.8 fF.
+
+Thick-oxide edges at the logic's inputs
+   The thick-oxide buffer's gate-drain charge lifts T above VDDD as TBI rises, by 17.8 mV at ff_hot
+   (flash_stress), where the thin-oxide buffer lifted it 2 mV. The logic's thin-oxide inputs see that excursion.
+   Slower latch edges and a smaller buffer reduce it, but a latch pmos longer than 0.45 um moves one of the
+   flash bench's threshold brackets by a step, and MIM on both latch nodes stopped the flash bench:
+
+   =======================================================  =========  ==========  ====================================================
+   Unit (latch pmos length, buffer n/p, MIM on TI and TBI)  T past a   thr_err_mv  Outcome
+                                                            rail (mV)  at tt
+   =======================================================  =========  ==========  ====================================================
+   0.45 um, 0.3/0.8 um, 2.13 fF and none (taken)            17.8       0.188       balanced
+   2 um, 0.15/0.4 um, 3.25 and 2.13 fF                      3.64       0.313       0.2955 at ff_hot
+   1 um, 0.15/0.4 um, 3.25 and 2.13 fF                      not run    0.313
+   2 um, 0.15/0.4 um, 2.13 fF and none                      not run    0.313       TI 1 fF heavier than TBI
+   0.45 um, 0.15/0.4 um, 3.25 and 2.13 fF                   8.73       none        'timestep too small' at node vrp, first strobe at tt
+   0.45 um, 0.15/0.4 um, 5.66 and 4.50 fF                   7.65       not run
+   0.45 um, 0.15/0.4 um, 2.13 fF and none                   10.2       0.188       TI 1 fF heavier than TBI
+   =======================================================  =========  ==========  ====================================================
+
+   T past a rail is from flash_stress at ff_hot (10 ps steps) and thr_err_mv from the flash bench at tt. Not
+   mended.
+
+   The shifter's output inverter lifts CLKD the same way, by 44.0 mV at ff_hot into 37.8 fF. Smaller output
+   inverters halve it but slow the clock edges at ss_cold (levelshift, 10 to 90 %):
+
+   =========================================  ==============  =====================  ======================
+   Input stage n/p, output inverter n/p (um)  Past a rail at  Edges at ff_hot, rise  Edges at ss_cold, rise
+                                              ff_hot (mV)     and fall (ns)          and fall (ns)
+   =========================================  ==============  =====================  ======================
+   1/4, 1/2.5 (taken)                         44.0            0.83, 0.71             3.09, 1.49
+   1/4, 0.5/1.2                               26.2            1.60, 1.36             6.05, 3.13
+   0.5/2, 0.5/1.2                             24.8            1.60, 1.36             6.05, 3.14
+   1/4, 0.3/0.8                               18.2            2.33, 2.05             8.82, 5.47
+   =========================================  ==============  =====================  ======================
+
+   The fast edges were kept for the logic's clock. Not mended.

@@ -49,8 +49,8 @@ at every corner (`tgate`). Shortest gap 7.7 ns at tt, 9.6 ns at ss_hot, 9.2 ns a
 shortest phase 152.4 ns at ss_hot and STW rising 1.48 to 2.24 ns after P2's switches open (`phasegen` at the four
 corners, with 600 fF on STF). With the flash's strobe inverter on STF as built, STF ends 1.79 ns after P1's switches
 open at tt and 1.64 ns at ff_hot, and the inverter's output rises 3.40 and 3.23 ns after them (`phasegen` at tt and
-ff_hot, where the gaps and STW's rise agree with the figures above). Level shifter fall delay 1.3 ns at ss_cold
-(`levelshift`).
+ff_hot, where the gaps and STW's rise agree with the figures above). Level shifter delay at most 2.27 ns and CLKD
+edges (10 to 90 %) at most 3.09 ns at ss_cold into 37.8 fF (`levelshift`).
 
 The wrap comparators are measured in the integrator on the phase generator, with the flash's strobe inverter on STF
 (`wrap_threshold`, schematic). Each point is a run of one cycle with VO placed on a 1 mV grid and read 1 ns before
@@ -107,9 +107,13 @@ Each ngspice run uses one thread on one core. The largest deck is the whole macr
 |---|---|
 | phase generator | 164 |
 | integrator (OTA, switches, wrap comparators and their gating) | 255 |
-| flash (ladder, bias and 31 units of a preamplifier and a latch, 20 devices each) | 625 |
+| flash (ladder, bias and 31 units of a preamplifier, a latch and an output buffer, 22 devices each) | 687 |
 | CLKD level shifter | 4 |
-| whole macro | 1,048 |
+| whole macro | 1,110 |
+
+Every transistor is an sg13_hv device. The VDDD latch and output buffer of each flash unit and the CLKD level
+shifter are thick-oxide as well, because at ff_hot VDDD is 1.32 V and any switching edge carries a node past a
+rail (design failures, "Flash outputs and thin-oxide stress").
 
 A 128-cycle run is 137 clocked cycles (68.5 us) with its start, in segments at reltol 2e-3 with KLU and trtol 1
 (schematic). Each run prints its own stops, CPU-s a microsecond and time points a cycle when it ends:
@@ -132,6 +136,11 @@ point (15-cycle runs at tt with and without the flash: 69 against 12.7 CPU-s a c
 changes to the flash were measured and none was taken (design failures, "Flash cost per cycle"), so the plan's
 figure stays open in `signoff/pending`. The stops, their cause and the settings tried are described in
 `doc/simulation.rst`.
+
+The output buffers of the flash (design review, row 23) cost at most 3 %. Two pairs of 4-cycle converts at tt,
+each pair started side by side, took 59.18 and 48.67 CPU-s a microsecond with the buffers and the loads of the
+logic's inputs, against 59.40 and 47.41 on commit 86d8722 without them (385 and 316 against 386 and 308 CPU-s, one
+stop each, 1,195 against 1,213 points a cycle, schematic).
 
 Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
