@@ -271,6 +271,22 @@ the co-simulation's file path.
      - ``tests/test_conversion.py``: a 15 mV dip of 100 ps on the pin at every P1E fall, and a 0.5 V kick on VRP
        over the same points, leave the errors unchanged (both fail with the old script). ``ramp`` and
        ``convert`` write ``vin_src``.
+   * - 23
+     - The flash's outputs T0 to T30 left straight from minimum-size VDDD latch nodes, loaded with 5 fF in the
+       harness, where a routed logic input loads 10 to 30 fF. The CLKD level shifter (1.37 V) and the output latch
+       (1.321 V) also put more than 1.32 V across thin-oxide devices at ff_hot.
+     - medium
+     - Each unit drives T through its own inverter from TBI, with the kit's smallest MIM on TI to match the
+       inverter's input. The harness and the flash benches load each T with an sg13g2_xor2_1 input (5.745 fF,
+       typical Liberty) plus 15 fF of wire, and CLKD with an sg13g2_dfrbp_1 clock input (2.796 fF) plus 15 fF. The
+       VDDD latch, the buffers and the whole level shifter are thick-oxide, so the macro holds no thin-oxide
+       device. Their edges carry the logic's own thin-oxide inputs past the VDDD rail at ff_hot (T by 17.8 mV,
+       CLKD by 44.0 mV), which stays open in the pending list (``logic_input_edges``).
+     - ``flash`` with the real loads reads every 0.25 mV step at tt and ff_hot (``thr_err_mv`` 0.188 and 0.2055,
+       also 0.172 at ss_cold); ``flash_stress`` and ``levelshift`` at ff_hot at 10 ps steps print how far T, the
+       latch and CLKD go past a rail; ``buffer_cin`` compares the MIM with the buffer's input at three corners;
+       ``scripts/devices.tcl`` counts 0 thin-oxide devices (all schematic, design failures, "Flash outputs and
+       thin-oxide stress").
    * - 24
      - Whole-macro runs stop with 'timestep too small' every 3 to 4 us at tt at about 66 CPU-s a microsecond, so
        the ramp had no figure at any corner inside its time limit. The last Newton iterate before a stop carries

@@ -147,7 +147,7 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | Bench | Time of one run | Runs in a sign-off |
 |---|---|---|
 | `ota_ac` | 21 to 32 s | 4, and 4 more for the planted fault |
-| `settle` | 18 to 21 s | 4 |
+| `settle` (six cycles with the real flash, slot 3 stretched to 1 us) | 645 s at tt, about 11 CPU-minutes at each corner | 4 (and 11 runs in `make settle-mismatch`, outside the sign-off) |
 | `noise` | 2 to 4 s | 4 |
 | `offset` | 337 to 438 CPU-s a sample (a search and nine held points, with a retry of each point that stops) | 10 samples at 3 corners, about 190 CPU-minutes |
 | `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-15) | 854 CPU-s at tt (1,020 to 1,270 at the four corners with the spare comparators, whole sign-off) | 4 |
