@@ -157,8 +157,9 @@ for rows 9, 12 and 14. Figures in the last column are from the schematic, and na
      - STF ended before P1's switches opened, so the units' reset charge reached the references while C3 sampled them.
      - medium
      - STF ends after P1 opens.
-     - The settle bench prints the up and down wrap steps against VR with the real flash and phase generator
-       (``up_vs_vr_mv``, ``down_vs_vr_mv``: +3.4 and +1.9 mV at ff_hot).
+     - The settle bench prints the up and down wrap steps against VR (``up_vs_vr_mv``, ``down_vs_vr_mv``) on the
+       phase generator. It carries the real flash since row 21; the +3.4 and +1.9 mV at ff_hot of the first
+       landing were read with an ideal 1.2 pF on VO and no ladder.
    * - 13
      - The whole macro cost about 79 CPU-s a cycle, so no 128-cycle row finished and CI took 89 minutes.
      - high
