@@ -41,7 +41,7 @@ convert: rtl
 
 # Run settle over ten mismatch seeds at tt, a design run that the sign-off leaves out (about 2 CPU-hours)
 settle-mismatch:
-	signoff sim signoff/design/settle_mismatch.toml settle --corner tt --samples 10 -j 2 --out build/signoff/settle_mismatch
+	signoff sim signoff/design/settle_mismatch.toml settle --corner tt --samples 10 -j 4 --out build/signoff/settle_mismatch
 
 clean:
 	rm -rf build

@@ -9,11 +9,11 @@
 .param tslot3=1000n
 
 * input, one level a cycle, changed inside P3 so that the next P1 samples it
-* From VO = VCM + 0.45 V: an up and a down wrap in mid-range, a cycle without one at +0.57 V,
-* an up wrap from +1.15 V, a cycle without one at -0.57 V and a down wrap from -1.15 V.
-* The cycles without a wrap stay 30 mV inside the reference, so that the comparators' offsets and the
-* integrator's drift at every corner leave them unwrapped.
-.param x1=0.2 x2=-0.2 x3=0.12 x4=0.58 x5=-0.52 x6=-0.58
+* From VO = VCM + 0.45 V: an up wrap from +0.68 V, a down wrap from -1.15 V, cycles without a wrap
+* at +0.30 and -0.30 V, a down wrap from -0.68 V and an up wrap from +1.15 V. Each edge wrap follows
+* a mid-range wrap, so no cycle without a wrap comes near a threshold, and mid-range wraps start
+* 80 mV beyond it: an untrimmed OTA offset under mismatch moves VO by several mV a cycle.
+.param x1=0.23 x2=-0.63 x3=0.25 x4=-0.60 x5=-0.38 x6=0.63
 VINS vin_src 0 pwl(0 {vdd/2+x1} {period-300n} {vdd/2+x1} {period-250n} {vdd/2+x2}
 + {2*period-300n} {vdd/2+x2} {2*period-250n} {vdd/2+x3}
 + {3*period-300n} {vdd/2+x3} {3*period-250n} {vdd/2+x4}
@@ -84,7 +84,7 @@ let p3_rise = vector(cycles)
 let p3_fall = vector(cycles)
 let step_start = vector(cycles)
 let index = 0
-foreach enable xcore.wup xcore.wdn xcore.wno xcore.wup xcore.wno xcore.wdn
+foreach enable xcore.wup xcore.wdn xcore.wno xcore.wno xcore.wdn xcore.wup
   let cycle_number = index + 1
   let fall2 = -1
   let rise3 = -1
@@ -157,28 +157,28 @@ if failed
   echo "settle: a measure failed, no figures"
 else
   let step = (finish - pre) * 1e3
-  let none = (step[2] + step[4]) / 2
+  let none = (step[2] + step[3]) / 2
   let settling = abs(mid - finish) * 1e3
-  let err = max(max(settling[0], settling[1]), max(settling[3], settling[5]))
+  let err = max(max(settling[0], settling[4]), max(settling[5], settling[1]))
   let up_err = -(step[0] - none) - vr * 1e3
-  let dn_err = (step[1] - none) - vr * 1e3
-  let up_edge_err = -(step[3] - none) - vr * 1e3
-  let dn_edge_err = (step[5] - none) - vr * 1e3
-  let even_mid = (step[0] + step[1]) / 2 - none
-  let even_edge = (step[3] + step[5]) / 2 - none
+  let dn_err = (step[4] - none) - vr * 1e3
+  let up_edge_err = -(step[5] - none) - vr * 1e3
+  let dn_edge_err = (step[1] - none) - vr * 1e3
+  let even_mid = (step[0] + step[4]) / 2 - none
+  let even_edge = (step[5] + step[1]) / 2 - none
   let even = even_mid
   if abs(even_edge) gt abs(even_mid)
     let even = even_edge
   end
-  let precharge = max(abs(charged[1] - charged[2]), abs(charged[4] - charged[5])) * 1e3
-  let pre_edge_up = (pre[3] - supply / 2) * 1e3
-  let pre_edge_dn = (pre[5] - supply / 2) * 1e3
+  let precharge = max(abs(charged[2] - charged[3]), abs(charged[5] - charged[4])) * 1e3
+  let pre_edge_up = (pre[5] - supply / 2) * 1e3
+  let pre_edge_dn = (pre[1] - supply / 2) * 1e3
   let p3_ns = (p3_fall[0] - p3_rise[0]) / 1n
   echo "err_mv = $&err"
   let err_up = settling[0]
-  let err_dn = settling[1]
-  let err_up_edge = settling[3]
-  let err_dn_edge = settling[5]
+  let err_dn = settling[4]
+  let err_up_edge = settling[5]
+  let err_dn_edge = settling[1]
   echo "err_up_mv = $&err_up"
   echo "err_dn_mv = $&err_dn"
   echo "err_up_edge_mv = $&err_up_edge"

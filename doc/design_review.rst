@@ -258,8 +258,8 @@ the co-simulation's file path.
        wrap from VCM ± 1.15 V at 3.0 V was never settled.
      - medium
      - settle carries the flash itself (ladder, bias and 31 units, outputs loaded as in the macro) on VO, VRP,
-       VRN and STF, and runs six cycles: an up and a down wrap in mid-range, a cycle with no wrap 30 mV inside
-       each reference, and an up and a down wrap from VCM ± 1.15 V. The project's tables no longer say that a
+       VRN and STF, and runs six cycles: an up and a down wrap in mid-range, an up and a down wrap from
+       VCM ± 1.15 V, and two cycles with no wrap at VCM ± 0.30 V. The project's tables no longer say that a
        bench has the real flash where it does not.
      - ``settle`` at every corner in the sign-off (``err_mv`` over all four wraps, ``pre_edge_up_mv`` and
        ``pre_edge_down_mv`` show where the edge wraps start).

@@ -194,6 +194,13 @@ Settle on the real flash
    21 s for the three cycles on the ideal load. The step ceiling went from 1 ns to 5 ns, which cut the time
    points from 23,041 to 17,525 but the CPU time only from 708 to 645 s, with the figures within 0.001 mV.
 
+Settle cycles without a wrap near a threshold
+   The first six-cycle settle deck reached its edge wraps through cycles without a wrap that ended near the
+   references (VO about 3 mV inside VRN before the fifth cycle). At ff_hot that cycle wrapped down, and with the
+   cycles moved 30 mV inside the references, mismatch sample 2 at tt still wrapped there, because an untrimmed
+   OTA offset moves VO by several mV a cycle. Each edge wrap now follows a mid-range wrap that leaves VO at
+   ±0.52 V, the cycles without a wrap sit at ±0.30 V and the mid-range wraps start 80 mV beyond a threshold.
+
 Noise bench operating point
    A 1 TOhm resistor as the DC path of the noise bench let hot leakage saturate the OTA, and the estimate changed
    sevenfold between corners. An inductor of 1e12 H, which makes no noise, now sets the operating point.
