@@ -88,6 +88,9 @@ XCT28 t28 0 cparasitic c=20.75f
 XCT29 t29 0 cparasitic c=20.75f
 XCT30 t30 0 cparasitic c=20.75f
 
+* chgtol 1e-15: at the default, the run at tt with an 80 kOhm filter on each unit's output stopped with
+* 'timestep too small' at node vrp at the first strobe (23.6 ns)
+.option chgtol=1e-15
 .tran 20n 12000n
 .save v(vo) v(vrp) v(vrn) v(stf) i(VDD) i(VDL) i(VRPS)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)

@@ -34,11 +34,18 @@ XMln2 TBI TI VSS VSS sg13_hv_nmos w=0.15u l=0.45u
 
 * output buffer
 * T leaves through a thick-oxide inverter from TBI, since T's own edges overshoot the rails.
-XMbp T TBI VDDD VDDD sg13_hv_pmos w=0.8u l=0.45u  ; input charge matches the smallest MIM
-XMbn T TBI VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XMbp TD TBI VDDD VDDD sg13_hv_pmos w=0.8u l=0.45u  ; input charge matches the smallest MIM
+XMbn TD TBI VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+
+* output filter
+* The buffer's gate-drain charge kicks TD past a rail as TBI moves. About 55 kOhm into the logic's
+* 20.75 fF spreads that charge over 1.1 ns. 80 kOhm made the flash bench read late at ss_cold.
+XRT TD T VSS rppd w=0.5u l=106u b=0
 
 * load on TI equal to the buffer's input
 * The smallest MIM stands in for the buffer's input: 2.13 and 2.11 fF over a VDDD swing at tt
-* (benches/buffer_cin.sp).
-XCTI TI VSS cap_cmim w=1.14u l=1.14u
+* (benches/buffer_cin.sp). Its far plate is on TD rather than VSS, so that TI's edge cancels part of the
+* charge that the buffer's gate-drain capacitance puts on TD as TBI moves. TD is held while the latch
+* decides, so the balance is as before.
+XCTI TI TD cap_cmim w=1.14u l=1.14u
 .ends flashlatch

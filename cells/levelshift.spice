@@ -9,8 +9,12 @@ XMp1 MID IN VDDD VDDD sg13_hv_pmos w=4u l=0.45u   $ |VGS| is only VDDD when IN i
 
 * output inverter
 * Thick oxide as well, because MID overshoots the rails by about 50 mV as the input stage's channel
-* charge leaves it. Its gate-drain charge lifts OUT about 44 mV past a rail at ff_hot; a 0.5/1.2 um
-* stage halves that but slows the clock edges at ss_cold to 6 ns.
+* charge leaves it.
 XMn2 OUT MID VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMp2 OUT MID VDDD VDDD sg13_hv_pmos w=2.5u l=0.45u  $ |VGS| is only VDDD
+
+* neutralizing capacitor
+* The inverter's gate-drain charge kicks OUT 44 mV past a rail at ff_hot as MID moves. IN moves the
+* other way, so 1.5 um of MIM from IN cancels that charge. 1.4 and 1.6 um left 6.1 and 2.4 mV.
+XCN IN OUT cap_cmim w=1.5u l=1.5u
 .ends

@@ -415,8 +415,8 @@ Thick-oxide edges at the logic's inputs
    0.45 um, 0.15/0.4 um, 2.13 fF and none                   10.2       0.188       TI 1 fF heavier than TBI
    =======================================================  =========  ==========  ====================================================
 
-   T past a rail is from flash_stress at ff_hot (10 ps steps) and thr_err_mv from the flash bench at tt. Not
-   mended.
+   T past a rail is from flash_stress at ff_hot (10 ps steps) and thr_err_mv from the flash bench at tt. Mended
+   below ("Neutralized and filtered outputs").
 
    The shifter's output inverter lifts CLKD the same way, by 44.0 mV at ff_hot into 37.8 fF. Smaller output
    inverters halve it but slow the clock edges at ss_cold (levelshift, 10 to 90 %):
@@ -431,4 +431,75 @@ Thick-oxide edges at the logic's inputs
    1/4, 0.3/0.8                               18.2            2.33, 2.05             8.82, 5.47
    =========================================  ==============  =====================  ======================
 
-   The fast edges were kept for the logic's clock. Not mended.
+   The fast edges were kept for the logic's clock. Mended below ("Neutralized and filtered outputs").
+
+Neutralized and filtered outputs
+   Each output inverter's gate-drain capacitance moves its pin as its input starts to move, while the device
+   that holds the rail is still on. Both outputs have a node that moves the other way at about the same time,
+   so a MIM from that node cancels most of the charge. A series rppd resistor into the pin's load then spreads
+   what is left.
+
+   In the level shifter IN falls as MID rises, so a MIM from IN to OUT cancels the kick. The table is from
+   copies of the levelshift deck with 10 ps steps that print OUT's excursions above VDDD and below VSS apart
+   (schematic). The figure is the larger of the two.
+
+   ==============================================  =============  ======================  ====================
+   Change to the shifter                           Past a rail,   Edges at ss_cold, rise  Delays at ss_cold,
+                                                   ff_hot (mV)    and fall (ns)           rise and fall (ns)
+   ==============================================  =============  ======================  ====================
+   none                                            44.0           3.09, 1.49              1.82, 2.27
+   rppd 2 kOhm between inverter and OUT            38.0           3.18, 1.57              1.84, 2.29
+   rppd 5 kOhm                                     31.6           3.30, 1.71              1.87, 2.33
+   rppd 10 kOhm                                    24.5           3.54, 2.01              1.93, 2.39
+   rppd 20 kOhm                                    16.4           4.16, 2.80              2.08, 2.56
+   rppd 10 kOhm, inverter 2/5 um                   29.4           2.15, 1.38              1.16, 2.23
+   rppd 10 kOhm, inverter 3/7.5 um                 30.1           1.69, 1.25              0.94, 2.37
+   MIM 0.8 um from IN to OUT                       30.9           3.08, 1.53              1.67, 2.27
+   MIM 1.14 um                                     18.4           3.05, 1.57              1.53, 2.27
+   MIM 1.4 um                                      6.05           3.00, 1.60              1.38, 2.26
+   MIM 1.5 um (taken)                              0.67           2.98, 1.62              1.32, 2.26
+   MIM 1.6 um                                      2.41           2.95, 1.64              1.25, 2.25
+   MIM 1.7 um                                      6.45           2.92, 1.66              1.18, 2.25
+   MIM 2.0 um                                      20.1           not timed               0.96, 2.21
+   MIM 2.4 um                                      41.0           2.58, 3.49              0.77, 2.11
+   ==============================================  =============  ======================  ====================
+
+   Below 1.5 um the MIM leaves part of MID's charge on OUT. Above it the MIM's own charge lifts OUT, because IN
+   is still rising after OUT has reached VDDD, and at 2.0 um OUT rings so that the edges at ss_cold could not be
+   timed. The cancellation depends on IN's edge. The levelshift bench drives IN with 2 ns ramps through 500 Ohm,
+   which is not CLKA's edge in the macro, so the figure holds for that bench only.
+
+   In the flash unit TI falls as TBI rises. The MIM that stands in for the buffer's input on TI was moved from
+   VSS to the buffer's output, and an rppd resistor was placed between that output (TD) and T. The table is
+   from copies of flash_stress at ff_hot with 10 ps steps that print T's excursions above VDDD and below VSS
+   apart (schematic).
+
+   =======================================================  =========  =========  ==========================================
+   Change to the unit                                       Above      Below VSS  Outcome
+                                                            VDDD (mV)  (mV)
+   =======================================================  =========  =========  ==========================================
+   none                                                     17.8       not split  flash_stress
+   MIM from TI to T                                         10.05      4.78
+   MIM from TI to VSS as before, second 1.14 um MIM to T    8.35       4.80       TI 2 fF heavier than TBI
+   the same, second MIM 1.0 um                              6.89       4.81       below the smallest MIM
+   the same, second MIM 1.3 um                              9.98       4.80
+   the same, second MIM 1.6 um                              17.7       4.80       TI rises after T has risen
+   rppd 10 kOhm, MIM from TI to T                           10.7       4.01
+   rppd 10 kOhm, MIM from TI to TD                          7.01       4.04
+   rppd 40 kOhm, MIM from TI to T                           8.26       2.56
+   rppd 40 kOhm, MIM from TI to TD                          2.63       2.53       flash bench at ss_cold reads every step
+   rppd 55 kOhm, MIM from TI to TD (taken)                  1.73       2.05       flash bench at ss_cold reads every step
+   rppd 80 kOhm, MIM from TI to TD                          0.94       1.49       flash bench at ss_cold: 4 bad levels
+   rppd 80 kOhm, MIM from TI to VSS                         3.69       1.49       flash bench at ss_cold: 4 bad levels
+   =======================================================  =========  =========  ==========================================
+
+   At 80 kOhm the unit whose tap sits at VO's middle level had not reached a logic level 20 ns after the strobe
+   at ss_cold (``bad_levels`` 4, ``ones_at_mid`` -1). With the MIM on TD the flash bench at tt stopped with
+   'timestep too small' at node vrp at the first strobe (23.6 ns). ``chgtol`` 1e-15 in the flash bench cured it.
+
+   As taken, T goes 2.05 mV past a rail at ff_hot (flash_stress) and CLKD 0.67 mV (levelshift), against 17.8 and
+   44.0 mV before. The flash bench still reads every 0.25 mV step (thr_err_mv 0.188 at tt, 0.2055 at ff_hot and
+   0.172 at ss_cold, no wrong, late or lost reading; tdec_flash_ns 9.92, 9.33 and 12.78). buffer_cin is
+   unchanged (2.11 against 2.13 fF at tt), because TD is held while the latch decides. The shifter's delay is
+   at most 2.26 ns and its edges at most 2.98 ns at ss_cold. At ss_hot its fall delay is 2.47 ns (2.51 before).
+
