@@ -503,3 +503,8 @@ Neutralized and filtered outputs
    unchanged (2.11 against 2.13 fF at tt), because TD is held while the latch decides. The shifter's delay is
    at most 2.26 ns and its edges at most 2.98 ns at ss_cold. At ss_hot its fall delay is 2.47 ns (2.51 before).
 
+   In two pairs of 4-cycle converts at tt, each pair started side by side, the macro took 70.37 and 70.87 CPU-s a
+   microsecond and 1,294 points a cycle, against 69.64 and 68.91 and 1,214 for the tree before the change (one
+   stop against three, err_lsb 0.383 in both). The cost rises by 1.0 to 2.8 % in CPU and by 6.6 % in points, over
+   the 3 % aim. Note that the changed run's second segment ran at reltol 1.7e-3 after a stop.
+
