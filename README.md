@@ -27,19 +27,28 @@ sign-off run holds them to the specification.
 |---|---|---|---|---|---|
 | OTA gain over VO = VCM and VCM ± 1.16 V | ≥ 80 dB | 100.2 dB at ss_hot (114.1 at tt) | 20.2 dB | `ota_ac`, four corners | met |
 | OTA phase margin in P1, P2 and P3 (P1 with a 1.5 pF stand-in for the strobed flash, and with the real flash in reset) | ≥ 60 deg | 62.4 deg at ff_hot (68.8 at tt) | 2.4 deg | `ota_ac`, four corners | met |
-| Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.149 mV at ff_hot (0.016 at tt) | 0.351 mV | `settle` on the phase generator, four corners | met on the schematic; the row asks for the extracted core |
-| Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +3.4 and +1.9 mV at ff_hot, +2.0 and -0.4 mV at tt | -0.4 mV | `settle` on the phase generator | the up step is 0.28 % over at ff_hot |
-| Sign-independent part of a wrap (budget) | ≤ 0.3 mV | -1.76 mV at ss_cold (-1.11 at tt) | -1.46 mV | `settle` (`wrap_even_mv`) on the phase generator | missed at every corner |
+| Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.17 mV at ff_hot (0.019 at tt, 0.015 at ss_cold, 0.10 at ss_hot) | 0.33 mV | `settle` with the real flash on the phase generator, see the wrap table below | met on the schematic; the row asks for the extracted core |
+| Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +1.15 mV (up from +1.15 V) at ff_hot, -0.98 mV (up) at ss_cold | 1.85 mV | `settle`, see the wrap table below | met |
+| Sign-independent part of a wrap (budget) | ≤ 0.3 mV | +0.105 mV at ss_cold (+0.059 at tt); +0.187 mV worst over ten mismatch seeds at tt | 0.113 mV | `settle` (`wrap_even_mv`), see the wrap table below | met |
 | Wrap thresholds in the circuit, up and down (budget) | within 5 mV of VRP and VRN | +1.999 mV (up) at ff_hot | 3.0 mV | `wrap_threshold`, four corners | met |
 | Wrap decision 1 mV beyond the threshold, STW to the hold latch (budget) | ≤ 4 ns at ss_hot | 9.51 ns (up) at ss_hot, 0.49 ns before P3 at ff_hot | -5.51 ns | `wrap_threshold`, four corners | missed at every corner, though it ends before P3 rises |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 46.5 at ff_hot (39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot) | -1.5 uVrms | `noise` (across the departing capacitor), four corners | missed at ff_hot |
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 1.417 mV at ff_hot (sample 3, 3.6 V, -40 C); 0.798 to 1.264 mV at tt, 0.669 to 1.392 at ss_hot, 0.885 to 1.417 at ff_hot | 0.583 mV | `offset`, 10 samples at each of tt, ss_hot and ff_hot in the whole sign-off on commit ac4a48b, each stopped point retried (doc/simulation.rst) | met |
 | Offset before trim | reported | 13.19 mV at ff_hot (sample 2); 0.085 to 13.19 mV over the 30 samples | | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at the four corners (chgtol 1e-15) in the whole sign-off on commit ac4a48b, and 2 at tt again once the spare comparators were taken out | met |
-| Ramp error, every corner | ≤ 1.5 LSB | 1.218 LSB at tt (1.170 at ss_cold, 0.915 at ss_hot, 1.157 at ff_hot) | 0.282 LSB | `ramp` at the four corners in the whole sign-off on commit ac4a48b; the tt figure merged again from that run's own segments with the mended merge, since the run itself ended with 'merged time does not increase' (design failures) | met |
+| Ramp error, every corner | ≤ 1.5 LSB | 1.218 LSB at tt (1.170 at ss_cold, 0.915 at ss_hot, 1.157 at ff_hot) | 0.282 LSB | `ramp` at the four corners in the whole sign-off on commit ac4a48b, with x read at the pin (below); the tt figure merged again from that run's own segments with the mended merge, since the run itself ended with 'merged time does not increase' (design failures) | met, read with the old script; to be read again |
 | Flash reading against the taps below VO (budget) | within one unit | one unit low in one cycle at tt and at ss_cold, exact in every other cycle of the four 128-cycle ramps and the convert; VO kicked 4.70 mV at most (ff_hot) | none beyond one unit | `ramp` at the four corners and `convert` at tt in the whole sign-off on commit ac4a48b, `flash_reading.py` | met |
-| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB, over 128 outputs | 0.486 LSB | `convert` at tt in the whole sign-off on commit ac4a48b | met |
+| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB, over 128 outputs | 0.486 LSB | `convert` at tt in the whole sign-off on commit ac4a48b, with x read at the pin (below) | met, read with the old script; to be read again |
 | Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | 0.493 mA | `convert` at tt, as above | met |
+
+The conversion script now reads x at the source ahead of the 500 Ohm source resistance, because P1E's fall
+kicks the pin by 10 to 14.5 mV for about 100 ps, and takes the LSB as a mean of VRP - VRN over time (design
+review, row 22). The ramp and sine figures above were read at the pin and are 0.27 to 0.39 LSB high from that
+kick. No 128-cycle run has been read with the mended script yet, because the tables of those runs hold no source
+voltage; the whole sign-off reads them again, and until then the two rows stand open in `signoff/pending`
+(`conversion_reread`). A 4-cycle convert at tt (`make convert CYCLES=4`, schematic) read 0.383 LSB with the mended
+script on commit 1edb625. The same run read 0.603 LSB on commit 86d8722 with the old script, before the circuit
+repairs of this change, so the two figures differ by more than the script.
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
@@ -52,6 +61,24 @@ open at tt and 1.64 ns at ff_hot, and the inverter's output rises 3.40 and 3.23 
 ff_hot, where the gaps and STW's rise agree with the figures above). Level shifter delay at most 2.26 ns and CLKD
 edges (10 to 90 %) at most 2.98 ns at ss_cold into 37.8 fF, and CLKD 0.67 mV past VDDD at most at ff_hot
 (`levelshift`). T goes 2.05 mV past a VDDD rail at most at ff_hot (`flash_stress`, 10 ps steps).
+
+The wrap steps come from the settle bench: the integrator on the phase generator with the flash itself (ladder,
+bias and 31 units, outputs loaded as in the macro) on VO, VRP, VRN and STF, and slot 3 stretched to 1 us. It runs an
+up and a down wrap in mid-range, an up and a down wrap from VCM ± 1.15 V and two cycles with no wrap, and takes each
+step against the mean of the two cycles without one. The sign-independent part is half the sum of an up and a down
+step less that mean, the larger of the mid-range and edge pairs (schematic):
+
+| Corner | Steps against VR, mid-range up and down | From ± 1.15 V, up and down | Sign-independent part | Settling error | Run |
+|---|---|---|---|---|---|
+| tt | -0.03 and +0.09 mV | 0.00 and +0.09 mV | +0.059 mV | 0.019 mV | nominal run of `make settle-mismatch` on commit a6a397b |
+| ss_cold (3.0 V) | -0.98 and -0.77 mV | -0.95 and -0.77 mV | +0.105 mV | 0.015 mV | `signoff sim ... settle --corner ss_cold` on commit a6a397b |
+| ss_hot | -0.66 and -0.60 mV | -0.58 and -0.61 mV | +0.027 mV | 0.10 mV | the same bench on commit d9b2323, whose cycles without a wrap sat at ±0.59 V |
+| ff_hot | +1.11 and +1.14 mV | +1.15 and +1.14 mV | +0.017 mV | 0.17 mV | the same bench on commit cb8313b, cycles without a wrap at ±0.57 V |
+
+Over ten mismatch seeds at tt (`make settle-mismatch`, commit a6a397b) the sign-independent part lies from -0.070 to
++0.187 mV, every step from -0.71 to +0.46 mV against VR and the settling error at most 0.033 mV. The C3D halves
+and C3 are the same in every run of the table; commit b4ac7d2 later added the filter on the flash outputs, which
+settle has not run with. The sign-off runs settle at the four corners again on the current tree.
 
 The wrap comparators are measured in the integrator on the phase generator, with the flash's strobe inverter on STF
 (`wrap_threshold`, schematic). Each point is a run of one cycle with VO placed on a 1 mV grid and read 1 ns before
