@@ -183,6 +183,9 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `phasegen` | 107 to 128 s | none, design bench |
 | `wrap_threshold` (16 to 18 runs of one cycle) | 403 to 614 s | none, design bench |
 
+The settle bench with the real flash adds about 44 CPU-minutes to a sign-off (four corners at about 11 each) against
+under 2 before. No whole `bash .ci/run` has ended on this tree yet, so its time is not known.
+
 A whole `bash .ci/run` on a clean clone with an empty HOME, on commit ac4a48b, took 94 minutes 9 s on 8 cores and
 728 CPU-minutes of user time, against the 200 CPU-minutes that the plan allows a sign-off. It ended `SIGNOFF FAIL`
 with 90 tests passed, because the ramp at tt ended with 'merged time does not increase' after all its segments had
