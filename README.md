@@ -53,8 +53,9 @@ repairs of this change, so the two figures differ by more than the script.
 The whole CI on a clean clone of commit 15f3e8e read the ramp with the mended script at two corners before this
 README was last written: 0.916 LSB at ff_hot (8 stops, 64.78 CPU-s a microsecond, 1,294 points a cycle, the flash
 exact in every cycle, VO kicked 4.67 mV at most) and 0.946 LSB at ss_hot (1 stop, 59.83 CPU-s a microsecond, 1,206
-points a cycle, the flash at most one unit off), schematic. The ramp at tt and ss_cold and the convert at tt had not
-ended.
+points a cycle, the flash at most one unit off), and 0.958 LSB at tt (26 stops, 72.6 CPU-s a microsecond, 1,337
+points a cycle, the flash exact in every cycle), schematic, against 1.218 LSB at tt read with the old script. The
+ramp at ss_cold and the convert at tt had not ended.
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
