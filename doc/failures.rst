@@ -319,7 +319,8 @@ Long runs in segments
    operating point, which solves the transistors' inner nodes again), with every source shifted in time and the
    logic's registers loaded as they stood. In the overlap of a stopped segment and its restart, VO agreed within
    0.007 mV wherever it moved less than 0.01 mV/ns, in two restarts at 8.26 and 12.09 us. A segment that stops
-   again before its next restart instant is run at reltol 1.7e-3, 2.5e-3 and 1e-3 in turn, then from up to two
+   again before its next restart instant is run at reltol 1.7e-3, at chgtol 1e-15, and at both reltol 1e-3 and
+   chgtol 1e-15 in turn (each tighter than the deck's own reltol 2e-3), then from up to two
    earlier restart instants. The 128-cycle convert at tt of the whole CI run took 23 segments with 20 stops and 75
    CPU-minutes (README, schematic).
 
@@ -327,6 +328,12 @@ Long runs in segments
    abstol 1e-10, vntol 1e-5, and chgtol 1e-13 and 1e-12. None was faster by more than a few percent; trtol 7 and
    chgtol 1e-13 stopped every 0.05 to 1.8 us, and chgtol 1e-12 stopped before its next restart instant at
    every tolerance.
+
+A retry that loosened a tolerance
+   The long run's retries of a stopped segment included reltol 2.5e-3, looser than the deck's own 2e-3: in the
+   128-cycle convert at tt of the whole CI on commit 15f3e8e one segment (35.59 us) got past its stop only there.
+   A stop is cured by tightening a setting, never by loosening one, so the retries are now reltol 1.7e-3,
+   chgtol 1e-15 (the measured cure of the junction-resistor stops), and reltol 1e-3 with chgtol 1e-15.
 
 Repeated times in a merged long run
    The 128-cycle ramp at tt of a whole sign-off ended with 'merged time does not increase' after all its segments

@@ -58,8 +58,8 @@ restarts at the last quiet instant with CLKD low, 42 ns after a falling CLK edge
 circuit node held there. The restart is a ``.ic`` with an operating point, which solves the transistors' inner
 nodes again. Every source is shifted in time by the restart instant, and the logic in Icarus loads its registers
 (the differentiator's last count, y and ovr) through plusargs. Each restarted segment's data are taken from 5 ns
-after its restart. A segment that stops again before its next restart instant is run at reltol 1.7e-3, 2.5e-3 and
-1e-3 in turn, then from up to two earlier restart instants, and the run fails when none of them gets past.
+after its restart. A segment that stops again before its next restart instant is run at reltol 1.7e-3, at chgtol
+1e-15, and at reltol 1e-3 with chgtol 1e-15 in turn, each tighter than the deck's own settings, then from up to two earlier restart instants, and the run fails when none of them gets past.
 Segments are at most 8 us long, so that the saved state of every node fits in memory.
 
 In the overlap of a stopped segment and its restart, VO agreed within 0.007 mV wherever it moved less than

@@ -9,7 +9,7 @@ Icarus restarts with it and loads its registers as they stood (the differentiato
 and ovr, which the co-simulation drives onto nodes cl, y and ovr), so each segment's data are taken
 from 5 ns after its restart on. A restart lies at a quiet instant with CLKD low, so that the logic
 sees no clock edge as it starts. A segment that stops before its next restart instant is run again
-at other tolerances, then from up to two earlier restart instants, and the run fails when none of
+at tighter settings, then from up to two earlier restart instants, and the run fails when none of
 them gets past.
 
 The deck reads tshift, lseg and restart (defaults for a run by hand), prints 'segment_plan TSEG
@@ -39,8 +39,10 @@ QUIET_PHASE = 0.75
 # holds: its bridges first drive the logic's outputs from 0 V, and the supply current starts from the
 # operating point
 SEAM_DELAY = 5e-9
-# Tolerances for a segment that stopped before its next restart instant, tried in this order after the deck's own
-RETRIES = ["reltol=1.7e-3", "reltol=2.5e-3", "reltol=1e-3"]
+# Settings for a segment that stopped before its next restart instant, tried in this order after the deck's own
+# (reltol 2e-3, chgtol at ngspice's 1e-14): each is tighter than the deck's, never looser. chgtol 1e-15 is the
+# measured cure of the junction-resistor stops (1.8 times the points on the reproducers, doc/failures.rst)
+RETRIES = ["reltol=1.7e-3", "chgtol=1e-15", "reltol=1e-3 chgtol=1e-15"]
 
 
 class LongRunError(Exception):
