@@ -42,10 +42,10 @@ XMbn TD TBI VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * 20.75 fF spreads that charge over 1.1 ns. 80 kOhm made the flash bench read late at ss_cold.
 XRT TD T VSS rppd w=0.5u l=106u b=0
 
-* load on TI equal to the buffer's input
-* The smallest MIM stands in for the buffer's input: 2.13 and 2.11 fF over a VDDD swing at tt
-* (benches/buffer_cin.sp). Its far plate is on TD rather than VSS, so that TI's edge cancels part of the
-* charge that the buffer's gate-drain capacitance puts on TD as TBI moves. TD is held while the latch
-* decides, so the balance is as before.
+* MIM on TI
+* Its far plate is on TD, so that TI's edge cancels part of the charge that the buffer's gate-drain
+* capacitance puts on TD as TBI moves. TD follows TI, so over a swing it takes only 0.18 fF from TI against
+* the buffer's 2.04 fF on TBI at tt (benches/buffer_cin.sp). The latch is set and reset hard every
+* strobe, and the flash bench reads every 0.25 mV step with this imbalance.
 XCTI TI TD cap_cmim w=1.14u l=1.14u
 .ends flashlatch

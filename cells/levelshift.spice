@@ -15,6 +15,7 @@ XMp2 OUT MID VDDD VDDD sg13_hv_pmos w=2.5u l=0.45u  $ |VGS| is only VDDD
 
 * neutralizing capacitor
 * The inverter's gate-drain charge kicks OUT 44 mV past a rail at ff_hot as MID moves. IN moves the
-* other way, so 1.5 um of MIM from IN cancels that charge. 1.4 and 1.6 um left 6.1 and 2.4 mV.
+* other way, so 1.5 um of MIM from IN cancels that charge. On a 2 ns input ramp 1.4 and 1.6 um left
+* 6.1 and 2.4 mV; CLKA's own edge leaves 2.6 to 2.9 mV with 1.5 um.
 XCN IN OUT cap_cmim w=1.5u l=1.5u
 .ends

@@ -481,7 +481,10 @@ Neutralized and filtered outputs
    Below 1.5 um the MIM leaves part of MID's charge on OUT. Above it the MIM's own charge lifts OUT, because IN
    is still rising after OUT has reached VDDD, and at 2.0 um OUT rings so that the edges at ss_cold could not be
    timed. The cancellation depends on IN's edge. The levelshift bench drives IN with 2 ns ramps through 500 Ohm,
-   which is not CLKA's edge in the macro, so the figure holds for that bench only.
+   which is not CLKA's edge in the macro, so the figure holds for that bench only. The bench now takes IN from
+   the phase generator's CLKA (0.29 to 0.53 ns edges, 10 to 90 %), and with the 1.5 um MIM OUT goes 2.78, 2.93,
+   2.71 and 2.60 mV past a rail at tt, ss_cold, ss_hot and ff_hot (levelshift, schematic). The MIM was not
+   tuned again on that edge.
 
    In the flash unit TI falls as TBI rises. The MIM that stands in for the buffer's input on TI was moved from
    VSS to the buffer's output, and an rppd resistor was placed between that output (TD) and T. The table is
@@ -516,6 +519,12 @@ Neutralized and filtered outputs
    0.172 at ss_cold, no wrong, late or lost reading; tdec_flash_ns 9.92, 9.33 and 12.78). buffer_cin is
    unchanged (2.11 against 2.13 fF at tt), because TD is held while the latch decides. The shifter's delay is
    at most 2.26 ns and its edges at most 2.98 ns at ss_cold. At ss_hot its fall delay is 2.47 ns (2.51 before).
+
+   The buffer_cin bench had kept TI's MIM on VSS after the unit moved it onto TD. With TI rising as TBI falls,
+   the buffer through its filter into T, and the MIM on TD as built, the MIM takes 0.18 fF from TI over a VDDD
+   swing against the buffer's 2.04 fF on TBI at tt (0.98 against 1.64 at ss_cold, 0.08 against 2.37 at ff_hot,
+   ``signoff sim ... buffer_cin``, schematic), because TD follows TI. The MIM now serves T's edges, not the
+   latch's balance. The flash bench figures above were taken with the unit as built, so they stand.
 
    In two pairs of 4-cycle converts at tt, each pair started side by side, the macro took 70.37 and 70.87 CPU-s a
    microsecond and 1,294 points a cycle, against 69.64 and 68.91 and 1,214 for the tree before the change (one
