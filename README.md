@@ -65,9 +65,10 @@ at every corner (`tgate`). Shortest gap 7.7 ns at tt, 9.6 ns at ss_hot, 9.2 ns a
 shortest phase 152.4 ns at ss_hot and STW rising 1.48 to 2.24 ns after P2's switches open (`phasegen` at the four
 corners, with 600 fF on STF). With the flash's strobe inverter on STF as built, STF ends 1.79 ns after P1's switches
 open at tt and 1.64 ns at ff_hot, and the inverter's output rises 3.40 and 3.23 ns after them (`phasegen` at tt and
-ff_hot, where the gaps and STW's rise agree with the figures above). Level shifter delay at most 2.26 ns and CLKD
-edges (10 to 90 %) at most 2.98 ns at ss_cold into 37.8 fF, and CLKD 0.67 mV past VDDD at most at ff_hot
-(`levelshift`). T goes 2.05 mV past a VDDD rail at most at ff_hot (`flash_stress`, 10 ps steps).
+ff_hot, where the gaps and STW's rise agree with the figures above). With CLKA from the phase generator (0.29 to 0.53 ns
+edges), the level shifter's delay is at most 1.85 ns and CLKD's edges (10 to 90 %) at most 3.16 ns, both falling at
+ss_hot, into 37.8 fF, and CLKD goes at most 2.93 mV past a VDDD rail, at ss_cold (`levelshift` at the four corners on
+commit 62d29db). T goes 2.05 mV past a VDDD rail at most at ff_hot (`flash_stress`, 10 ps steps).
 
 The wrap steps come from the settle bench: the integrator on the phase generator with the flash itself (ladder,
 bias and 31 units, outputs loaded as in the macro) on VO, VRP, VRN and STF, and slot 3 stretched to 1 us. It runs an
