@@ -27,35 +27,24 @@ sign-off run holds them to the specification.
 |---|---|---|---|---|---|
 | OTA gain over VO = VCM and VCM ± 1.16 V | ≥ 80 dB | 100.2 dB at ss_hot (114.1 at tt) | 20.2 dB | `ota_ac`, four corners | met |
 | OTA phase margin in P1, P2 and P3 (P1 with a 1.5 pF stand-in for the strobed flash, and with the real flash in reset) | ≥ 60 deg | 62.4 deg at ff_hot (68.8 at tt) | 2.4 deg | `ota_ac`, four corners | met |
-| Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.17 mV at ff_hot (0.019 at tt, 0.015 at ss_cold, 0.10 at ss_hot) | 0.33 mV | `settle` with the real flash on the phase generator, see the wrap table below | met on the schematic; the row asks for the extracted core |
-| Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +1.15 mV (up from +1.15 V) at ff_hot, -0.98 mV (up) at ss_cold | 1.85 mV | `settle`, see the wrap table below | met |
-| Sign-independent part of a wrap (budget) | ≤ 0.3 mV | +0.105 mV at ss_cold (+0.059 at tt); +0.187 mV worst over ten mismatch seeds at tt | 0.113 mV | `settle` (`wrap_even_mv`), see the wrap table below | met |
+| Wrap settling, error 150 ns into P3 | ≤ 0.5 mV | 0.168 mV at ff_hot (0.019 at tt, 0.015 at ss_cold, 0.100 at ss_hot) | 0.332 mV | `settle` with the real flash on the phase generator in the whole CI on commit b3ece65, see the wrap table below | met on the schematic; the row asks for the extracted core |
+| Wrap steps against VR, up and down (budget) | within 0.25 % (3 mV) | +1.17 mV (up from +1.15 V) at ff_hot, -0.98 mV (up) at ss_cold | 1.83 mV | `settle` in the whole CI on commit b3ece65, see the wrap table below | met |
+| Sign-independent part of a wrap (budget) | ≤ 0.3 mV | +0.107 mV at ss_cold (+0.059 at tt); +0.187 mV worst over ten mismatch seeds at tt | 0.113 mV | `settle` (`wrap_even_mv`) in the whole CI on commit b3ece65; seeds from `make settle-mismatch` on commit a6a397b | met |
 | Wrap thresholds in the circuit, up and down (budget) | within 5 mV of VRP and VRN | +1.999 mV (up) at ff_hot | 3.0 mV | `wrap_threshold`, four corners | met |
 | Wrap decision 1 mV beyond the threshold, STW to the hold latch (budget) | ≤ 4 ns at ss_hot | 9.51 ns (up) at ss_hot, 0.49 ns before P3 at ff_hot | -5.51 ns | `wrap_threshold`, four corners | missed at every corner, though it ends before P3 rises |
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 46.5 at ff_hot (39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot) | -1.5 uVrms | `noise` (across the departing capacitor), four corners | missed at ff_hot |
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 1.417 mV at ff_hot (sample 3, 3.6 V, -40 C); 0.798 to 1.264 mV at tt, 0.669 to 1.392 at ss_hot, 0.885 to 1.417 at ff_hot | 0.583 mV | `offset`, 10 samples at each of tt, ss_hot and ff_hot in the whole sign-off on commit ac4a48b, each stopped point retried (doc/simulation.rst) | met |
 | Offset before trim | reported | 13.19 mV at ff_hot (sample 2); 0.085 to 13.19 mV over the 30 samples | | `offset`, as above | reported |
 | Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at the four corners (chgtol 1e-15) in the whole sign-off on commit ac4a48b, and 2 at tt again once the spare comparators were taken out | met |
-| Ramp error, every corner | ≤ 1.5 LSB | 1.218 LSB at tt (1.170 at ss_cold, 0.915 at ss_hot, 1.157 at ff_hot) | 0.282 LSB | `ramp` at the four corners in the whole sign-off on commit ac4a48b, with x read at the pin (below); the tt figure merged again from that run's own segments with the mended merge, since the run itself ended with 'merged time does not increase' (design failures) | met, read with the old script; to be read again |
-| Flash reading against the taps below VO (budget) | within one unit | one unit low in one cycle at tt and at ss_cold, exact in every other cycle of the four 128-cycle ramps and the convert; VO kicked 4.70 mV at most (ff_hot) | none beyond one unit | `ramp` at the four corners and `convert` at tt in the whole sign-off on commit ac4a48b, `flash_reading.py` | met |
-| Sine error, tt | ≤ 1.5 LSB | 1.014 LSB, over 128 outputs | 0.486 LSB | `convert` at tt in the whole sign-off on commit ac4a48b, with x read at the pin (below) | met, read with the old script; to be read again |
-| Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | 0.493 mA | `convert` at tt, as above | met |
+| Ramp error, every corner | ≤ 1.5 LSB | 0.958 LSB at ss_cold (0.958 at tt, 0.946 at ss_hot, 0.916 at ff_hot) | 0.542 LSB | `ramp` at the four corners in the whole CI on commit b3ece65, x read at the source | met |
+| Flash reading against the taps below VO (budget) | within one unit | one unit high in one cycle of the ramp at ss_hot (22.72 us), exact in every other cycle of the four 128-cycle ramps and the convert; VO kicked 4.67 mV at most (ff_hot) | none beyond one unit | `ramp` at the four corners and `convert` at tt in the whole CI on commit b3ece65, `flash_reading.py` | met |
+| Sine error, tt | ≤ 1.5 LSB | 0.950 LSB over 128 outputs | 0.550 LSB | `convert` at tt in the whole CI on commit b3ece65, x read at the source | met |
+| Analog supply current, tt | ≤ 1.1 mA | 0.607 mA over 128 cycles | 0.493 mA | `convert` at tt in the whole CI on commit b3ece65 | met |
 
-The conversion script now reads x at the source ahead of the 500 Ohm source resistance, because P1E's fall
-kicks the pin by 10 to 14.5 mV for about 100 ps, and takes the LSB as a mean of VRP - VRN over time (design
-review, row 22). The ramp and sine figures above were read at the pin and are 0.27 to 0.39 LSB high from that
-kick. No 128-cycle run has been read with the mended script yet, because the tables of those runs hold no source
-voltage; the whole sign-off reads them again, and until then the two rows stand open in `signoff/pending`
-(`conversion_reread`). A 4-cycle convert at tt (`make convert CYCLES=4`, schematic) read 0.383 LSB with the mended
-script on commit 1edb625. The same run read 0.603 LSB on commit 86d8722 with the old script, before the circuit
-repairs of this change, so the two figures differ by more than the script.
-
-The whole CI on a clean clone of commit 15f3e8e read the ramp with the mended script at two corners before this
-README was last written: 0.916 LSB at ff_hot (8 stops, 64.78 CPU-s a microsecond, 1,294 points a cycle, the flash
-exact in every cycle, VO kicked 4.67 mV at most) and 0.946 LSB at ss_hot (1 stop, 59.83 CPU-s a microsecond, 1,206
-points a cycle, the flash at most one unit off), and 0.958 LSB at tt (26 stops, 72.6 CPU-s a microsecond, 1,337
-points a cycle, the flash exact in every cycle), schematic, against 1.218 LSB at tt read with the old script. The
-ramp at ss_cold and the convert at tt had not ended.
+The conversion script reads x at the source ahead of the 500 Ohm source resistance, because P1E's fall kicks the
+pin by 10 to 14.5 mV for about 100 ps, and takes the LSB as a mean of VRP - VRN over time (design review, row 22).
+Read at the pin, the ramp at tt gave 1.218 LSB and the sine 1.014 LSB on commit ac4a48b, 0.27 to 0.39 LSB high
+from that kick.
 
 The model, the decimator, the logic bench, the reset test and the OpenROAD flow are not built yet. `signoff/pending`
 lists every open row with its reason, and `doc/failures.rst` the design failures met so far.
@@ -76,17 +65,17 @@ up and a down wrap in mid-range, an up and a down wrap from VCM ± 1.15 V and tw
 step against the mean of the two cycles without one. The sign-independent part is half the sum of an up and a down
 step less that mean, the larger of the mid-range and edge pairs (schematic):
 
-| Corner | Steps against VR, mid-range up and down | From ± 1.15 V, up and down | Sign-independent part | Settling error | Run |
-|---|---|---|---|---|---|
-| tt | -0.03 and +0.09 mV | 0.00 and +0.09 mV | +0.059 mV | 0.019 mV | nominal run of `make settle-mismatch` on commit a6a397b |
-| ss_cold (3.0 V) | -0.98 and -0.77 mV | -0.95 and -0.77 mV | +0.105 mV | 0.015 mV | `signoff sim ... settle --corner ss_cold` on commit a6a397b |
-| ss_hot | -0.66 and -0.60 mV | -0.58 and -0.61 mV | +0.027 mV | 0.10 mV | the same bench on commit d9b2323, whose cycles without a wrap sat at ±0.59 V |
-| ff_hot | +1.11 and +1.14 mV | +1.15 and +1.14 mV | +0.017 mV | 0.17 mV | the same bench on commit cb8313b, cycles without a wrap at ±0.57 V |
+| Corner | Steps against VR, mid-range up and down | From ± 1.15 V, up and down | Sign-independent part | Settling error |
+|---|---|---|---|---|
+| tt | -0.03 and +0.09 mV | 0.00 and +0.09 mV | +0.059 mV | 0.019 mV |
+| ss_cold (3.0 V) | -0.98 and -0.77 mV | -0.95 and -0.77 mV | +0.107 mV | 0.015 mV |
+| ss_hot | -0.65 and -0.61 mV | -0.57 and -0.61 mV | -0.020 mV | 0.100 mV |
+| ff_hot | +1.12 and +1.13 mV | +1.17 and +1.13 mV | -0.019 mV | 0.168 mV |
 
-Over ten mismatch seeds at tt (`make settle-mismatch`, commit a6a397b) the sign-independent part lies from -0.070 to
-+0.187 mV, every step from -0.71 to +0.46 mV against VR and the settling error at most 0.033 mV. The C3D halves
-and C3 are the same in every run of the table; commit b4ac7d2 later added the filter on the flash outputs, which
-settle has not run with. The sign-off runs settle at the four corners again on the current tree.
+Every figure of the table comes from `settle` in the whole CI on a clean clone of commit b3ece65 (schematic). Over
+ten mismatch seeds at tt (`make settle-mismatch`, commit a6a397b, before the filter on the flash outputs) the
+sign-independent part lies from -0.070 to +0.187 mV, every step from -0.71 to +0.46 mV against VR and the settling
+error at most 0.033 mV.
 
 The wrap comparators are measured in the integrator on the phase generator, with the flash's strobe inverter on STF
 (`wrap_threshold`, schematic). Each point is a run of one cycle with VO placed on a 1 mV grid and read 1 ns before
@@ -154,16 +143,17 @@ rail (design failures, "Flash outputs and thin-oxide stress").
 A 128-cycle run is 137 clocked cycles (68.5 us) with its start, in segments at reltol 2e-3 with KLU and trtol 1
 (schematic). Each run prints its own stops, CPU-s a microsecond and time points a cycle when it ends:
 
-| Corner | Before: stops, CPU-s a microsecond, run | After: stops, CPU-s a microsecond, time points a cycle, run |
+| Corner | Before: stops, CPU-s a microsecond, time points a cycle | After: stops, CPU-s a microsecond, time points a cycle |
 |---|---|---|
-| tt | 20 stops, 65.8 (4,504 CPU-s), `convert` in the whole CI run on commit ba37353 | `convert`: 20 stops, 73.4 (5,024 CPU-s), 1,369; `ramp`: 18 stops, 76.2 (5,218 CPU-s), not printed, since the run ended at its merge |
-| ss_cold | 22 stops, 68.8 (78.5 CPU-minutes), `ramp` run to its end with no time-out (design review, row 24) | `ramp`: 22 stops, 75.7 (5,185 CPU-s), 1,373 |
-| ss_hot | no run finished: 57.2 of 68.5 us in the 60-minute limit, about 63, `ramp` in the whole CI run on commit ba37353 | `ramp`: 4 stops, 65.6 (4,497 CPU-s), 1,274 |
-| ff_hot | 18 stops, 67.7 (77.3 CPU-minutes), `ramp` run to its end with no time-out (design review, row 24) | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 |
+| tt | `convert`: 20 stops, 73.4 (5,024 CPU-s), 1,369; `ramp`: 18 stops, 76.2 (5,218 CPU-s), not printed | `convert`: 22 stops, 78.2 (5,355 CPU-s), 1,480; `ramp`: 26 stops, 73.6 (5,044 CPU-s), 1,337 |
+| ss_cold | `ramp`: 22 stops, 75.7 (5,185 CPU-s), 1,373 | `ramp`: 24 stops, 75.6 (5,181 CPU-s), 1,338 |
+| ss_hot | `ramp`: 4 stops, 65.6 (4,497 CPU-s), 1,274 | `ramp`: 1 stop, 63.8 (4,372 CPU-s), 1,206 |
+| ff_hot | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 | `ramp`: 8 stops, 67.6 (4,633 CPU-s), 1,294 |
 
-The after figures come from the whole sign-off on commit ac4a48b, with all eight cores busy, and count every
-segment that was tried. Whole-macro runs with fewer beside them took 61 to 66 CPU-s a microsecond before this
-change, and the circuit did not change, so the rise is taken to come from the machine's load (not measured alone).
+Before is the whole sign-off on commit ac4a48b and after the whole CI on a clean clone of commit b3ece65, both with
+all eight cores busy, counting every segment that was tried. Between them the flash got its output buffers and
+filters and the integrator its C3D halves (design review, rows 19 to 25). Whole-macro runs with fewer runs beside
+them took 61 to 66 CPU-s a microsecond, so part of these figures is the machine's load (not measured alone).
 
 A 4-cycle convert at tt takes 925 accepted time points a clocked cycle and 50 to 54 CPU-s a microsecond (three
 identical runs side by side, `make convert CYCLES=4`), against about 1,000 a cycle read from 4 us of a
@@ -192,7 +182,12 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `wrap_threshold` (16 to 18 runs of one cycle) | 403 to 614 s | none, design bench |
 
 The settle bench with the real flash adds about 44 CPU-minutes to a sign-off (four corners at about 11 each) against
-under 2 before. No whole `bash .ci/run` has ended on this tree yet, so its time is not known.
+under 2 before.
+
+A whole `bash .ci/run` on a clean clone with an empty HOME, on commit b3ece65, took 97 minutes 27 s on 8 cores and
+690 CPU-minutes of user time, with up to three other runs of one core each beside it. It ended `SIGNOFF FAIL` with
+94 tests passed, because `startup` stopped with 'timestep too small' at tt, ss_cold and ff_hot (design failures,
+"Start-up stops after the flash changes"); every other row not in `signoff/pending` passed.
 
 A whole `bash .ci/run` on a clean clone with an empty HOME, on commit ac4a48b, took 94 minutes 9 s on 8 cores and
 728 CPU-minutes of user time, against the 200 CPU-minutes that the plan allows a sign-off. It ended `SIGNOFF FAIL`
