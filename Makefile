@@ -1,11 +1,12 @@
 # trident
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CYCLES ?= 128
 
-.PHONY: all rtl test signoff pending check convert settle-mismatch clean FORCE
+.PHONY: all rtl layout test signoff pending check convert settle-mismatch clean FORCE
 
 all: rtl
 
@@ -22,11 +23,15 @@ build/convert_cycles.inc: FORCE
 	@printf '* cycles of the convert run, written by make\n.param cycles=$(CYCLES)\n' > $@.new
 	@cmp -s $@.new $@ && rm -f $@.new || mv $@.new $@
 
+# Draw the integrator core's cells from the kit's PCells (build/layout/CELL.gds)
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/layout
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole, then show what is still open
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -43,36 +43,8 @@ XGN3 WNOB WNO VDDA VSS hv_inv
 * amplifier
 XOTA VCM VX VO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBIAS VRP VRN VDDA VSS ota
 
-* C1, four 250 fF units, top plates on the switched right plate
-XC1A C1R C1L cap_cmim w=12.91u l=12.91u
-XC1B C1R C1L cap_cmim w=12.91u l=12.91u
-XC1C C1R C1L cap_cmim w=12.91u l=12.91u
-XC1D C1R C1L cap_cmim w=12.91u l=12.91u
-
-* C2, top plates on the summing node
-XC2A VX VO cap_cmim w=12.91u l=12.91u
-XC2B VX VO cap_cmim w=12.91u l=12.91u
-XC2C VX VO cap_cmim w=12.91u l=12.91u
-XC2D VX VO cap_cmim w=12.91u l=12.91u
-
-* C3, two anti-parallel halves
-* Units are 1.4 % small, because half the 32 fF on the plate that joins VX adds to every wrap step
-XC3A C3A C3B cap_cmim w=12.82u l=12.82u
-XC3B C3A C3B cap_cmim w=12.82u l=12.82u
-XC3C C3B C3A cap_cmim w=12.82u l=12.82u
-XC3D C3B C3A cap_cmim w=12.82u l=12.82u
-
-* C3D, two halves that hold no charge
-* One half has both plates on VRP and the other both on VRN, so a cycle with no
-* wrap joins VX from VRP and VRN as the up and down wraps do, and no reference
-* charge rests on the halves' matching. Their join and dummy switches are C3's at
-* half width. Their precharge switches are 0.35 of full width, against C3's half:
-* each half's floating plates jump in common mode when P1 opens, unlike C3's, and
-* this size puts a no-wrap step midway between the up and down steps at every corner.
-XC4A C4PJ C4PC cap_cmim w=12.91u l=12.91u
-XC4B C4PC C4PJ cap_cmim w=12.91u l=12.91u
-XC4C C4NJ C4NC cap_cmim w=12.91u l=12.91u
-XC4D C4NC C4NJ cap_cmim w=12.91u l=12.91u
+* C1, C2, C3 and C3D in one common-centroid array of unit cap_cmim cells
+XCAP C1R C1L VX VO C3A C3B C4PJ C4PC C4NJ C4NC VSS caparray
 
 * sampling, bottom plate opens first on P1E
 XS1A VIN C1L P1 P1B VDDA VSS tgate
@@ -95,6 +67,12 @@ XS3D1 C3B VX WDN WDNB VDDA VSS tgate
 XS3D2 C3A VCM WDN WDNB VDDA VSS tgate
 
 * C3D halves on VRP and VRN
+* One half has both plates on VRP and the other both on VRN, so a cycle with no
+* wrap joins VX from VRP and VRN as the up and down wraps do, and no reference
+* charge rests on the halves' matching. Their join and dummy switches are C3's at
+* half width. Their precharge switches are 0.35 of full width, against C3's half:
+* each half's floating plates jump in common mode when P1 opens, unlike C3's, and
+* this size puts a no-wrap step midway between the up and down steps at every corner.
 XS4PJ C4PJ VRP P1 P1B VDDA VSS tgate_precharge
 XS4PC C4PC VRP P1 P1B VDDA VSS tgate_precharge
 XS4NJ C4NJ VRN P1 P1B VDDA VSS tgate_precharge

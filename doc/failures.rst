@@ -522,3 +522,59 @@ Neutralized and filtered outputs
    stop against three, err_lsb 0.383 in both). The cost rises by 1.0 to 2.8 % in CPU and by 6.6 % in points, over
    the 3 % aim. Note that the changed run's second segment ran at reltol 1.7e-3 after a stop.
 
+Layout of the capacitor array and the switch cells
+--------------------------------------------------
+
+The figures in this section are wiring and plate capacitances of the capacitor array, read per net from the
+netlist of ``signoff extract signoff/core.toml caparray`` (Magic, typical), and rule names from the kit's KLayout
+deck in ``signoff run signoff/core.toml --only drc,lvs``.
+
+Substrate ring corners
+   The ring round the array was four ptap1 cells 0.3 um apart at the corners, so their pSD came within 0.24 um of
+   each other, under the 0.31 um of pSD.b. One pSD frame is now drawn over the whole ring.
+
+NWell round the switch's well tie
+   Inside ThickGateOx an NWell tie needs 0.62 um of NWell round it (NW.e1), and the pmos cell's own well left
+   0.32 um. The switch's NWell now reaches 0.62 um beyond the tie on three sides.
+
+Pin longer than its bus
+   A bus that carried a single track was shorter than its 1 um pin (Pin.f_M3). Every bus now runs to the top edge
+   of the array and carries its pin there.
+
+Tracks 0.3 um apart
+   The first array ran every net in tracks at 0.6 um pitch to buses 0.5 um apart. C3A coupled to VX by 19.3 fF and
+   C1L to VO by 29.6 fF, and C3A carried 78.6 fF against 92.2 fF on C3B, so a wrap one way moved more charge than a
+   wrap the other way. The tracks went to 1 um pitch, and VX and VO now run between VSS tracks.
+
+VSS beside every track
+   With a VSS track beside every signal track, and every track across the whole array, C3A carried 168 fF, 155 fF
+   of it to VSS. Only the nets that need it are now shielded, and each track runs from its taps to its bus only.
+
+Halves of C3 beside C2
+   In the first placement, a Latin square, each unit of one half of C3 had a C2 unit beside it in its row, and the
+   other half had C2 above or below. C3A coupled to VX by 2.04 fF against 0.54 fF for C3B, and C3B to VO by 2.82 fF
+   against 0.55 fF for C3A. Half the VX difference across the 0.6 V step of the moving plate is 0.45 mV at VO by
+   hand, over the 0.3 mV budget for the sign-independent part of a wrap. C2 now takes the centre of the array, so both
+   halves of C3 have the same neighbours, and C3A and C3B couple to VX by 0.22 fF each.
+
+Unequal neighbours of the C3 tracks
+   With C2 in the centre, C3A's track and bus lay beside C1L's and C3B's beside a C3D net, so C1L coupled to C3A by
+   17.2 fF and to C3B by 2.9 fF. C3A and C3B now run as a pair between VSS tracks, in the channels and on the buses.
+
+C3's buses far from C3
+   C3's tracks ran to buses on the right of the array, and C3B's bus lay two pitches further out, so C3B carried
+   84.6 fF against 83.0 fF on C3A. Running C3A's tracks on to C3B's bus evened them (85.1 and 84.7 fF), but both
+   stayed far above the 32 fF that C3's unit size allows for, and C1L still coupled to each C3 terminal by 2.8 fF.
+   C1L moves with the input while C3 floats in P2, and the plate that joins VX brings that charge with it, about
+   1.6 mV at VO at full scale by hand. C3's buses now run in a gap at the centre of the array beside the C3 units,
+   and the shorter track of each pair is lengthened to its partner's.
+
+C1's bottom plates beside C3
+   With C3's buses at the centre, C1L still coupled to each C3 terminal by 1.36 fF, because the bottom plates of C1
+   sat 0.6 um from those of C3. A Metal5 shield on VSS now runs between the columns, 0.6 um from each plate. The
+   coupling is 0.41 fF, and C3A and C3B carry 39.7 fF each.
+
+Unequal joining plates of C3D
+   C4PJ carried 25.4 fF and C4NJ 22.1 fF. A cycle with no wrap joins one to VX from VRP and the other from VRN, so
+   the 3.3 fF difference leaves about 2 mV at VO in every such cycle by hand. The two now run as a shielded pair of
+   equal length to adjacent buses, and carry 31.8 and 31.7 fF.

@@ -1,0 +1,293 @@
+# Integrator core layout
+
+import os
+import sys
+from pathlib import Path
+
+kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [str(kit), str(kit / "pycell4klayout-api/source/python")]
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+}
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+# Unit capacitors as cells/caparray.spice has them: (name, top plate, bottom plate, side in um)
+UNITS = {
+    "C1A": ("C1R", "C1L", 12.91), "C1B": ("C1R", "C1L", 12.91), "C1C": ("C1R", "C1L", 12.91), "C1D": ("C1R", "C1L", 12.91),
+    "C2A": ("VX", "VO", 12.91), "C2B": ("VX", "VO", 12.91), "C2C": ("VX", "VO", 12.91), "C2D": ("VX", "VO", 12.91),
+    "C3A": ("C3A", "C3B", 12.82), "C3B": ("C3A", "C3B", 12.82), "C3C": ("C3B", "C3A", 12.82), "C3D": ("C3B", "C3A", 12.82),
+    "C4A": ("C4PJ", "C4PC", 12.91), "C4B": ("C4PC", "C4PJ", 12.91),
+    "C4C": ("C4NJ", "C4NC", 12.91), "C4D": ("C4NC", "C4NJ", 12.91),
+}
+
+# Common-centroid placement, bottom row first
+# Each capacitor, and each half of C3 and C3D, is a pair of unit pairs placed
+# point-symmetric about the centre. C2 takes the centre, so both halves of C3 have
+# the same neighbours and neither sits beside a plate on VX or VO.
+PLACEMENT = [
+    ["C1A", "C3A", "C3C", "C1B"],
+    ["C4C", "C2A", "C2B", "C4A"],
+    ["C4B", "C2C", "C2D", "C4D"],
+    ["C1C", "C3D", "C3B", "C1D"],
+]
+PORTS = ["C1R", "C1L", "VX", "VO", "C3A", "C3B", "C4PJ", "C4PC", "C4NJ", "C4NC", "VSS"]
+
+# Nets that run between VSS tracks, in order, and pairs whose wiring is kept of equal length
+SHIELDED = [("VX",), ("VO",), ("C3A", "C3B"), ("C4PJ", "C4NJ")]
+PAIRS = [("C3A", "C3B"), ("C4PJ", "C4NJ")]
+
+# Metal3 buses: C3's in a gap at the centre of the array, the rest on its right
+CENTRE = ["VSS", "C3A", "C3B", "VSS"]
+SIDE = ["VSS", "VX", "VSS", "VO", "VSS", "C4PJ", "C4NJ", "VSS", "C1R", "C1L", "C4PC", "C4NC"]
+
+# Array pitch and channel geometry in um
+PLATE = 0.6         # Metal5 margin round the MIM (MIM.c)
+SIDE_PLATE = 12.91 + 2 * PLATE
+TRACK, TRACK_PITCH, TRACK_MARGIN = 0.3, 1.0, 0.7
+BUS, BUS_PITCH = 0.5, 1.5
+GAP = 1.5           # between columns, for a Metal5 shield 0.6 from each plate
+CENTRE_GAP = 2 * 0.75 + (len(CENTRE) - 1) * BUS_PITCH + BUS
+TOP_TAP, STRAP, BOTTOM_TAP = 3.0, 7.35, 11.0   # x of the plate taps and dummy straps in a site
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def pin(cell, layer, name, x1, y1, x2, y2):
+    number = LAYERS[layer][0]
+    layout = cell.layout()
+    cell.shapes(layout.layer(number, 2)).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+    cell.shapes(layout.layer(number, 25)).insert(pya.DText(name, snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
+
+
+def via(cell, lower, upper, x, y):
+    """A single cut on each level from lower to upper metal, centred on (x, y), with 0.4 um pads."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last + 1):
+        rect(cell, METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    for level in range(first, last):
+        rect(cell, CUTS[(METALS[level], METALS[level + 1])], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def device(layout, name, **parameters):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+
+
+def place(cell, part, x, y):
+    cell.insert(pya.DCellInstArray(part.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def switch(layout, name, wn, wp):
+    """Transmission gate: substrate tie, nmos, pmos and NWell tie, from the bottom up."""
+    cell = layout.create_cell(name)
+    length = 0.45
+
+    # Stack the rows
+    y_nmos = 2.0
+    y_pmos = y_nmos + wn + 1.4
+    y_ntap = y_pmos + wp + 1.1
+    top = y_ntap + 1.0
+
+    # Place the devices, the ties and one well and oxide round them
+    place(cell, device(layout, "ptap1", w="2.97u", l="0.78u"), -0.92, 0.0)
+    place(cell, device(layout, "nmosHV", w=f"{wn}u", l=f"{length}u", ng=1), 0.0, y_nmos)
+    place(cell, device(layout, "pmosHV", w=f"{wp}u", l=f"{length}u", ng=1), 0.0, y_pmos)
+    place(cell, device(layout, "ntap1", w="1.73u", l="1u"), -0.3, y_ntap)
+    rect(cell, "NWell", -0.92, y_pmos - 0.62, 2.05, top + 0.62)
+    rect(cell, "ThickGateOx", -1.22, -0.3, 2.35, top + 0.92)
+
+    # Contact the gates below the nmos and above the pmos
+    for gate, y_edge, direction in (("EN", y_nmos, -1), ("ENB", y_pmos + wp, 1)):
+        rect(cell, "GatPoly", 0.34, y_edge + direction * 0.18, 0.79, y_edge + direction * 0.48)
+        rect(cell, "Cont", 0.485, y_edge + direction * 0.25, 0.645, y_edge + direction * 0.41)
+        y1, y2 = sorted((y_edge + direction * 0.14, y_edge + direction * 0.46))
+        rect(cell, "Metal1", 0.415, y1, 0.715, y2)
+        pin(cell, "Metal1", gate, 0.415, y1, 0.715, y2)
+
+    # Join the drains and the sources
+    for terminal, x in (("A", 0.07), ("B", 0.9)):
+        rect(cell, "Metal1", x, y_nmos, x + 0.16, y_pmos + wp)
+        pin(cell, "Metal1", terminal, x, y_nmos + wn, x + 0.16, y_pmos)
+
+    # Label the ties
+    pin(cell, "Metal1", "VSS", -0.7, 0.2, 1.83, 0.58)
+    pin(cell, "Metal1", "VDDA", -0.1, y_ntap + 0.2, 1.23, y_ntap + 0.8)
+    return cell
+
+
+def slots(nets):
+    """Track order in a channel: each shielded group between VSS tracks, then the rest."""
+    order = []
+    for group in SHIELDED:
+        present = [net for net in group if net in nets]
+        if present:
+            order += (["VSS"] if not order else []) + present + ["VSS"]
+    return order + [net for net in PORTS if net in nets and not any(net in group for group in SHIELDED)]
+
+
+def caparray(layout):
+    """C1, C2, C3 and C3D as a 4 x 4 common-centroid array in a ring of dummy units."""
+    cell = layout.create_cell("caparray")
+    units = {(row + 1, column + 1): UNITS[unit] for row, line in enumerate(PLACEMENT) for column, unit in enumerate(line)}
+    cmims = {side: device(layout, "cmim", w=f"{side}u", l=f"{side}u") for side in (12.91, 12.82)}
+
+    # Order the tracks of each channel
+    # Channel k lies between rows k-1 and k, and takes row k's bottom plates and row k-1's top plates.
+    channels = {k: slots({units[(k - 1, column)][0] for column in range(1, 5) if (k - 1, column) in units}
+                         | {units[(k, column)][1] for column in range(1, 5) if (k, column) in units})
+                for k in range(1, 6)}
+    channel = 2 * TRACK_MARGIN + (max(len(order) for order in channels.values()) - 1) * TRACK_PITCH + TRACK
+    site_y = SIDE_PLATE + channel
+
+    def column_x(column):
+        return column * (SIDE_PLATE + GAP) + (CENTRE_GAP - GAP if column > 2 else 0)
+
+    def plate_top(row):
+        return row * site_y + SIDE_PLATE
+
+    def track_y(k, net, index=0):
+        return plate_top(k - 1) + TRACK_MARGIN + [i for i, name in enumerate(channels[k]) if name == net][index] * TRACK_PITCH + TRACK / 2
+
+    # Place the buses, the bus shields and the Metal5 straps that VSS tracks tie to
+    middle = column_x(2) + SIDE_PLATE + CENTRE_GAP / 2
+    places = [(net, middle + (index - 1.5) * BUS_PITCH) for index, net in enumerate(CENTRE)]
+    places += [(net, column_x(5) + SIDE_PLATE + 1.0 + index * BUS_PITCH) for index, net in enumerate(SIDE)]
+    bus_x = {net: x for net, x in places if net != "VSS"}
+    shields = [x for net, x in places if net == "VSS"]
+    straps = [column_x(0) + STRAP, column_x(5) + STRAP]
+    straps += [column_x(column) + SIDE_PLATE + GAP / 2 for column in (0, 1, 3, 4)]
+
+    # Tie the substrate with a ring round the array and the buses
+    left, right = -3.0, max(shields + list(bus_x.values())) + 3.0
+    bottom, roof = -3.0, plate_top(5) + 4.0
+    height = plate_top(5) + 1.64
+    place(cell, device(layout, "ptap1", w="0.78u", l=f"{snap(roof - bottom):.3f}u"), left, bottom)
+    place(cell, device(layout, "ptap1", w="0.78u", l=f"{snap(roof - bottom):.3f}u"), right - 0.78, bottom)
+    span = f"{snap(right - left - 2 * 0.78 - 0.6):.3f}u"
+    place(cell, device(layout, "ptap1", w=span, l="0.78u"), left + 1.08, bottom)
+    place(cell, device(layout, "ptap1", w=span, l="0.78u"), left + 1.08, roof - 0.78)
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + 0.78), (left, roof - 0.78, right, roof),
+                           (left, bottom, left + 0.78, roof), (right - 0.78, bottom, right, roof)):
+        rect(cell, "Metal1", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
+        rect(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    pin(cell, "Metal1", "VSS", left + 0.08, bottom + 2.0, left + 0.7, bottom + 4.0)
+
+    # Shield the columns from each other, joining each shield to the dummies of the first and last rows
+    # The shields keep the bottom plates of C1 and C2, which move, off the plates that join VX.
+    for column in (0, 1, 3, 4):
+        x = column_x(column) + SIDE_PLATE + GAP / 2
+        rect(cell, "Metal5", x - 0.15, 0.0, x + 0.15, plate_top(5))
+        for row in (0, 5):
+            rect(cell, "Metal5", x - GAP / 2 - 0.1, row * site_y + 2.0, x + GAP / 2 + 0.1, row * site_y + 12.0)
+
+    taps = {}
+    for row in range(6):
+        for column in range(6):
+            top_net, bottom_net, side = units.get((row, column), ("VSS", "VSS", 12.91))
+            x0 = column_x(column) + (12.91 - side) / 2 + PLATE
+            y0 = row * site_y + (12.91 - side) / 2 + PLATE
+            place(cell, cmims[side], x0, y0)
+            x_top, x_bottom = column_x(column) + TOP_TAP, column_x(column) + BOTTOM_TAP
+
+            # Bring the top plate out on TopMetal1 and down to Metal5 above the unit
+            y_land = plate_top(row) + PLATE + 0.41
+            rect(cell, "TopMetal1", x_top - 0.82, y0 + side - 1.0, x_top + 0.82, y_land + 0.63)
+            rect(cell, "TopVia1", x_top - 0.21, y_land - 0.21, x_top + 0.21, y_land + 0.21)
+            rect(cell, "Metal5", x_top - 0.31, y_land - 0.31, x_top + 0.31, y_land + 0.31)
+
+            # Tie a dummy's plates together, to the next dummy and to the ring
+            if top_net == "VSS":
+                rect(cell, "Metal5", x_top - 0.31, plate_top(row) - 0.1, x_top + 0.31, y_land)
+                if row == 0:
+                    rect(cell, "Metal5", x_bottom - 0.31, bottom + 0.19, x_bottom + 0.31, y0)
+                    via(cell, "Metal1", "Metal5", x_bottom, bottom + 0.39)
+                if row == 5:
+                    rect(cell, "Metal5", x_top - 0.31, y_land, x_top + 0.31, roof - 0.19)
+                    via(cell, "Metal1", "Metal5", x_top, roof - 0.39)
+                if column in (0, 5) and row < 5:
+                    x = column_x(column) + STRAP
+                    rect(cell, "Metal5", x - 0.31, plate_top(row) - 0.1, x + 0.31, plate_top(row) + channel + 0.1)
+                continue
+
+            # Run each plate of a unit on Metal5 to its track in the channel below or above
+            y_track = track_y(row, bottom_net)
+            rect(cell, "Metal5", x_bottom - 0.31, y_track - 0.2, x_bottom + 0.31, y0)
+            via(cell, "Metal4", "Metal5", x_bottom, y_track)
+            taps.setdefault((row, bottom_net), []).append(x_bottom)
+            y_track = track_y(row + 1, top_net)
+            rect(cell, "Metal5", x_top - 0.31, y_land, x_top + 0.31, max(y_land + 0.31, y_track + 0.2))
+            via(cell, "Metal4", "Metal5", x_top, y_track)
+            taps.setdefault((row + 1, top_net), []).append(x_top)
+
+    # Span each track from its taps to its bus
+    spans = {key: [min(xs + [bus_x[key[1]]]) - 0.31, max(xs + [bus_x[key[1]]]) + 0.31] for key, xs in taps.items()}
+
+    # Lengthen the shorter track of each pair away from the centre, so both terminals see the same wiring
+    for k in channels:
+        for pair in PAIRS:
+            if all((k, net) in spans for net in pair):
+                short, long = sorted(((k, net) for net in pair), key=lambda key: spans[key][1] - spans[key][0])
+                extra = (spans[long][1] - spans[long][0]) - (spans[short][1] - spans[short][0])
+                outer = 0 if middle - spans[short][0] > spans[short][1] - middle else 1
+                spans[short][outer] += extra if outer else -extra
+
+    # Draw the tracks
+    for (k, net), (x1, x2) in spans.items():
+        y = track_y(k, net)
+        rect(cell, "Metal4", x1, y - TRACK / 2, x2, y + TRACK / 2)
+        via(cell, "Metal3", "Metal4", bus_x[net], y)
+
+    # Run the VSS tracks from side to side, tied to every strap and shield they cross
+    for k, order in channels.items():
+        for index in range(order.count("VSS")):
+            y = track_y(k, "VSS", index)
+            rect(cell, "Metal4", straps[0] - 0.31, y - TRACK / 2, shields[-1] + 0.25, y + TRACK / 2)
+            for x in straps:
+                via(cell, "Metal4", "Metal5", x, y)
+            for x in shields:
+                via(cell, "Metal3", "Metal4", x, y)
+
+    # Run the buses up to the top edge, tie the shields to the ring at both ends and label the signals at the top
+    for x in shields:
+        rect(cell, "Metal3", x - BUS / 2, bottom + 0.19, x + BUS / 2, roof - 0.19)
+        via(cell, "Metal1", "Metal3", x, bottom + 0.39)
+        via(cell, "Metal1", "Metal3", x, roof - 0.39)
+    for net, x in bus_x.items():
+        low = min(track_y(k, net) for k in channels if net in channels[k])
+        rect(cell, "Metal3", x - BUS / 2, low - 0.25, x + BUS / 2, height)
+        pin(cell, "Metal3", net, x - BUS / 2, height - 1.0, x + BUS / 2, height)
+    return cell
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+
+    # Draw each cell and write it with its subcells
+    cells = [switch(layout, "tgate", 2.5, 5.0), switch(layout, "tgate_half", 1.25, 2.5),
+             switch(layout, "tgate_precharge", 0.875, 1.75), caparray(layout)]
+    for cell in cells:
+        options = pya.SaveLayoutOptions()
+        options.add_cell(cell.cell_index())
+        layout.write(str(folder / f"{cell.name}.gds"), options)
+        box = cell.dbbox()
+        print(f"wrote {folder / cell.name}.gds: {box.width():.2f} x {box.height():.2f} um")
+
+
+main()

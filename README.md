@@ -19,9 +19,9 @@ the input with first-order shaped quantization noise. The target is 65 dB SNDR i
 
 ## Results
 
-Every figure below comes from the schematic, since no layout is drawn yet, and names the run that printed it. The
-margin is taken from the worst corner. `signoff sim signoff/trident.toml BENCH` prints the same figures, and the
-sign-off run holds them to the specification.
+Every figure below comes from the schematic, since the integrator core is not drawn whole yet (see Layout), and
+names the run that printed it. The margin is taken from the worst corner. `signoff sim signoff/trident.toml BENCH`
+prints the same figures, and the sign-off run holds them to the specification.
 
 | Quantity | Limit | Worst figure | Margin | Run | Status |
 |---|---|---|---|---|---|
@@ -104,14 +104,67 @@ A threshold printed as -0.001 mV is the grid point at VRP or VRN, read within 0.
 within 5 mV of its reference, and every decision ends before P3 rises, by 0.49 ns for the up wrap at ff_hot. Both
 decisions miss the 4 ns budget at every corner (9.51 ns up at ss_hot), so that budget stays open in `signoff/pending`.
 
+## Layout
+
+Of the integrator core, the capacitor array and the three switch cells are drawn. `layout/core.py` places the
+kit's own PCells one at a time and draws every wire itself, and `make layout` writes one GDS a cell to
+`build/layout/`. `signoff run signoff/core.toml` checks them (kind analog). The core's own specification row waits
+for the whole core, so that run ends with `SIGNOFF OPEN`.
+
+| Cell | Size | DRC, kit's KLayout deck on one thread | LVS | Area |
+|---|---|---|---|---|
+| `caparray` | 120.72 x 140.22 um | 0 errors | 16 devices and 11 ports match | 16,927 um² |
+| `tgate` | 3.57 x 14.22 um | 0 errors | 2 devices and 6 ports match | 50.8 um² |
+| `tgate_half` | 3.57 x 10.47 um | 0 errors | 2 devices and 6 ports match | 37.4 um² |
+| `tgate_precharge` | 3.57 x 9.35 um | 0 errors | 2 devices and 6 ports match | 33.4 um² |
+
+Each switch cell stacks a substrate tie, the nmos, the pmos in its NWell and the NWell tie, all under one
+ThickGateOx. Its ports are Metal1 labels: A and B on the two drain and source strips, EN and ENB on the gate
+contacts, VSS and VDDA on the ties.
+
+The array holds the 16 units of C1, C2, C3 and C3D in a 4 x 4 block inside a ring of 20 dummy units, whose plates
+are tied to VSS. Each capacitor, and each half of C3 and of C3D, is two pairs of units placed point-symmetric about
+the centre. C2 takes the centre, so both halves of C3 have the same neighbours, and Metal5 shields between the
+columns keep the moving bottom plates of C1 and C2 off the plates that join VX. Each plate reaches a Metal4 track
+in the channel above or below its row, and each track runs to a Metal3 bus that carries the port's label at the
+top edge of the array. C3's buses run in a gap at the centre of the array, the others on its right. VX, VO, the C3
+pair and the pair of C3D's joining plates run between VSS tracks, and each track of a pair is as long as its
+partner's. A ptap ring round the array ties the substrate to VSS.
+
+| Port | Plates | Metal |
+|---|---|---|
+| C1R, C1L | C1 top, bottom | Metal3 bus, top edge |
+| VX, VO | C2 top, bottom | Metal3 bus, top edge |
+| C3A, C3B | C3, each the top plate of one half and the bottom plate of the other | Metal3 bus, top edge, centre gap |
+| C4PJ, C4PC | C3D's VRP half, joining and VCM plates | Metal3 bus, top edge |
+| C4NJ, C4NC | C3D's VRN half, joining and VCM plates | Metal3 bus, top edge |
+| VSS | dummies, shields, substrate | Metal1 ring |
+
+The extracted wiring and plate capacitance of each net, with no MIM capacitance in it (`signoff extract
+signoff/core.toml caparray`, Magic, typical):
+
+| Net | Total | To VSS | Largest coupling |
+|---|---|---|---|
+| C3A | 39.72 fF | 26.73 fF | 10.09 fF to C3B, 0.41 fF to C1L, 0.37 fF to VO, 0.22 fF to VX |
+| C3B | 39.65 fF | 26.59 fF | 10.09 fF to C3A, 0.41 fF to C1L, 0.43 fF to VO, 0.22 fF to VX |
+| C4PJ | 31.82 fF | 19.24 fF | 8.54 fF to C4NJ, 0.84 fF to VX |
+| C4NJ | 31.73 fF | 19.57 fF | 8.54 fF to C4PJ, 0.77 fF to VX |
+| VX | 43.37 fF | 34.91 fF | 4.63 fF to VO |
+| VO | 54.94 fF | 47.32 fF | 4.63 fF to VX |
+| C1L | 60.32 fF | 40.52 fF | 10.01 fF to C4PC, 8.06 fF to C1R |
+
+Note that the 10.09 fF between C3A and C3B adds straight to C3, and C3's 12.82 um units allow for 32 fF on each
+plate, so the unit size has to be set again once the whole core is extracted (`signoff/pending`, c3_unit_size).
+
 ## Running it
 
 On a fresh machine of the `chip` kind, `bash .ci/run` installs the packages that the checks use and then runs the
-test command. After that, two commands serve:
+test command. After that, three commands serve:
 
 | Command | What it does |
 |---|---|
 | `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb`, `idda_ma` and the run's cost. The run goes in segments that restart from saved node voltages wherever ngspice stops with 'timestep too small' (`doc/simulation.rst`), and its log lists every segment. `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
+| `make layout` | Draws the capacitor array and the switch cells of the integrator core into `build/layout/`. |
 | `make check` | Builds the logic from source, runs the project's tests (closing with a line `N passed, N failed`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. |
 
 The sign-off needs `signoff`, the project's sign-off tool, which this kind of machine has on its PATH. Only its last
@@ -125,11 +178,12 @@ with 'timestep too small' at node vcm. This is a workaround for the simulator an
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: `ota`, `strongarm_p`, `strongarm` (the NMOS-input latch, in no product netlist and not in the sign-off's library, included by the `comparator` bench alone), `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
+| `cells/` | One SPICE subcircuit a block: `ota`, `caparray` (C1, C2, C3 and C3D as drawn), `strongarm_p`, `strongarm` (the NMOS-input latch, in no product netlist and not in the sign-off's library, included by the `comparator` bench alone), `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
+| `layout/` | `core.py`, which draws the capacitor array and the switch cells from the kit's PCells |
 | `rtl/` | SystemVerilog: ones count, modulo differentiator and the wrapper that the transistor runs load |
 | `benches/` | ngspice decks of the specification's rows and of the blocks |
 | `scripts/` | Measurements read from the runs (conversion error, supply current, start-up, noise estimate), the trim search, the segmented long run of the whole macro, the device count and the flip-flop stop reproducer |
-| `signoff/` | The configuration, the specification's locked limits and the list of open items |
+| `signoff/` | The configurations (`trident.toml` for the macro, `core.toml` for the drawn cells), the specification's locked limits and the list of open items |
 | `tests/` | Tests of the measurement scripts and of the logic; planted faults in `tests/faults/` |
 | `doc/` | The design review table, the design failures met so far, and the simulation notes of the whole macro |
 
