@@ -59,13 +59,9 @@ XRZN GATEN COMPN VSS rppd w=1u l=16u b=0
 XCCN COMPN OUT cap_cmim w=17u l=17u
 
 * wiring
-XCWFOLDP FOLDP VSS cparasitic c=10f
-XCWFOLDN FOLDN VSS cparasitic c=10f
-XCWGATEP GATEP VSS cparasitic c=15f
-XCWGATEN GATEN VSS cparasitic c=15f
-XCWMIRROR MIRROR VSS cparasitic c=10f
-XCWTAIL TAIL VSS cparasitic c=5f
-XCWOUT OUT VSS cparasitic c=10f
+* The estimated wire loads stand in a subcircuit of their own, because the drawn OTA carries
+* its wiring itself and its checks take an empty ota_wiring in their place.
+XWIRING FOLDP FOLDN GATEP GATEN MIRROR TAIL OUT VSS ota_wiring
 
 * trim reference
 * Drive the trim pairs from a VR/19 tap pair around VCM, so that a step is a voltage ratio.

@@ -578,3 +578,22 @@ Unequal joining plates of C3D
    C4PJ carried 25.4 fF and C4NJ 22.1 fF. A cycle with no wrap joins one to VX from VRP and the other from VRN, so
    the 3.3 fF difference leaves about 2 mV at VO in every such cycle by hand. The two now run as a shielded pair of
    equal length to adjacent buses, and carry 31.8 and 31.7 fF.
+
+Via2 cuts at the OTA's power columns
+   Each rail and power track met its power column in three Via2 cuts 0.4 um apart on centre, which left 0.21 um
+   between cuts, under the 0.22 um of V2.b. The cuts are now 0.5 um apart.
+
+Estimated wire loads in the OTA's schematic
+   LVS refused the OTA's schematic, because its seven cparasitic loads are ideal elements, which can't be drawn.
+   The loads now stand in a subcircuit of their own, ``ota_wiring``, which the benches take with its seven loads
+   and the drawn OTA's checks take empty. The circuit that the benches simulate is unchanged, and ``ota_ac`` at
+   tt printed the same figures before and after (68.85 deg and 114.09 dB).
+
+Folding nodes far over their estimate
+   In the first OTA layout, 258 by 225 um, the trim pairs took three rows 150 to 190 um wide, and FOLDP carried
+   142.4 fF and FOLDN 138.8 fF against the 10 fF that the schematic allows for (``signoff extract``, ota). Their
+   tracks lay beside BIASP (17.9 fF) and the trim gates (14.7 fF to TRIMGATEP5) for most of a row. Rows packed to
+   under 200 um gave 136.2 fF, and a 1.2 um track pitch alone then gave 112.7 fF for 23 um more height. The trim
+   pairs are now ABBA stacks in two rows, Metal1 joins the PCells' drain strips only between and above the PCells,
+   and the track pitch is 1.0 um, which gives 106.6 and 110.1 fF. With that extraction ``ota_ac`` keeps 60.63 deg
+   of phase margin at ff_hot against 62.37 deg on the schematic. Settle, noise and offset have not run on it.

@@ -272,6 +272,434 @@ def caparray(layout):
     return cell
 
 
+# OTA row and channel geometry in um
+TAP_RAIL, TAP_GAP = 1.0, 1.1    # tap rail, and rail to devices; an ntap1 must be 1 um wide (NBL.a)
+STACK_GAP = 0.9                 # between stacked PCells, past the gate strap
+PART_GAP, RESISTOR_GAP = 1.0, 0.8
+CHANNEL_WIRE, CHANNEL_PITCH, CHANNEL_MARGIN = 0.3, 1.0, 0.8
+POWER_EDGE = 5.0                # power columns and margin on each side
+OTA_PORTS = ["INP", "INN", "OUT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "IBIAS", "VRP", "VRN",
+             "VDDA", "VSS"]
+POWER_COLUMNS = {"VSS": (0.75, -0.75), "VDDA": (2.75, -2.75)}   # column centres from the left and the right edge
+POWER_COLUMN_WIDTH = 1.5
+
+
+def mos_part(model, finger, length, strips, gates, stack=1, gap=PART_GAP):
+    return dict(kind="mos", model=model, finger=finger, length=length, strips=strips, gates=gates, stack=stack, gap=gap)
+
+
+def single_strips(count, drain, gate, source):
+    """Strips and gates of one device, sources on the even strips."""
+    return [source if index % 2 == 0 else drain for index in range(count + 1)], [gate] * count
+
+
+def paired_strips(order, drains, gates, source):
+    """Finger pairs round drain strips with sources between, each pair given to the device that order names."""
+    strips, nets = [source], []
+    for owner in order:
+        strips += [drains[owner], source]
+        nets += [gates[owner]] * 2
+    return strips, nets
+
+
+def interleaved_strips(count, drains, gates, source):
+    """Two devices of count fingers each on a shared source, as A BB AA .. in one diffusion, drains at the ends."""
+    owners = [0] + [(k + 1) % 2 for k in range(count - 1) for _ in range(2)] + [count % 2]
+    strips = [drains[owners[0]]]
+    strips += [drains[owners[i]] if owners[i] == owners[i - 1] else source for i in range(1, len(owners))]
+    return strips + [drains[owners[-1]]], [gates[owner] for owner in owners]
+
+
+def with_dummies(strips, gates, rail):
+    """A dummy finger on the rail at each end, where the end strips are on the rail already."""
+    assert strips[0] == strips[-1] == rail
+    return [rail] + strips + [rail], [rail] + gates + [rail]
+
+
+def resistor_chain(nets, width, length):
+    """A series chain of vertical rppd, joined at alternate ends."""
+    parts = []
+    for index in range(len(nets) - 1):
+        top, bottom = (nets[index], nets[index + 1]) if index % 2 == 0 else (nets[index + 1], nets[index])
+        parts.append(dict(kind="res", width=width, length=length, top=top, bottom=bottom, gap=RESISTOR_GAP))
+    return parts
+
+
+def ota_rows():
+    """The OTA's rows, bottom first, each a kind and its parts from left to right."""
+    n, p = "nmosHV", "pmosHV"
+    ladder = ["VRP"] + [f"TRIMUPPER{k}" for k in range(1, 9)] + ["TRIMHIGH", "TRIMLOW"]
+    ladder += [f"TRIMLOWER{k}" for k in range(1, 9)] + ["VRN"]
+
+    def trim_pair(bit, count, stack=1):
+        strips, gates = interleaved_strips(count, ("FOLDP", "FOLDN"), (f"TRIMGATEP{bit}", f"TRIMGATEN{bit}"), f"TRIMSOURCE{bit}")
+        return mos_part(n, 0.5, 18, strips, gates, stack)
+
+    def trim_tail(bit, count, stack=1):
+        return mos_part(n, 2, 24, *single_strips(count, f"TRIMSOURCE{bit}", "IBIAS", "VSS"), stack)
+
+    def mirror(count, drain, stack=1):
+        return mos_part(n, 2, 4, *single_strips(count, drain, "IBIAS", "VSS"), stack)
+
+    def switches(model, finger, rail, gates):
+        return [part for bit in range(6) for part in (
+            mos_part(model, finger, 0.5, [rail, f"TRIMBAR{bit}"], [f"TRIM{bit}"]),
+            mos_part(model, 0.5, 0.5, ["TRIMHIGH", f"TRIMGATEP{bit}", "TRIMLOW", f"TRIMGATEN{bit}", "TRIMHIGH"],
+                [name.format(bit) for name in gates]))]
+
+    folding = paired_strips("ABBAABBAABBAAB", {"A": "FOLDP", "B": "FOLDN"}, {"A": "BIASP", "B": "BIASP"}, "VDDA")
+    sources = paired_strips(["CASCN", "BIASP", "ABN"], {net: net for net in ("CASCN", "BIASP", "ABN")},
+                    {net: "BIASP" for net in ("CASCN", "BIASP", "ABN")}, "VDDA")
+    bias_up = ["VDDA"] + [f"RB3_{k}" for k in range(1, 6)] + ["CASCPTOP"]
+    bias_down = ["CASCNBOTTOM"] + [f"RB5_{k}" for k in range(1, 4)] + ["VSS"]
+    return [
+        # trim tails
+        ("nmos", [trim_tail(5, 4, 8), trim_tail(4, 4, 4)]),
+        ("nmos", [trim_tail(3, 4, 2), trim_tail(2, 4)]),
+
+        # trim pairs, each bit an ABBA stack
+        ("nmos", [trim_pair(5, 2, 16), trim_pair(4, 2, 8), trim_pair(0, 1)]),
+        ("nmos", [trim_pair(3, 2, 4), trim_pair(2, 2, 2), trim_tail(1, 2)]),
+
+        # nmos mirror of IBIAS, the tail split either side of the diode
+        ("nmos", [mos_part(n, 2, 4, ["VSS"] * 3, ["VSS"] * 2), mirror(5, "CASCP"), mirror(5, "BIASP"),
+                  mirror(5, "TAIL", 4), mirror(5, "IBIAS"), mirror(5, "TAIL", 4), mirror(5, "ABP"),
+                  mos_part(n, 2, 4, ["VSS"] * 3, ["VSS"] * 2), trim_tail(0, 1)]),
+
+        # input pair between dummies
+        ("nmos", [mos_part(n, 2, 3.9, ["VSS", "VSS"], ["VSS"]),
+                  mos_part(n, 2, 3.9, *interleaved_strips(13, ("FOLDP", "FOLDN"), ("INP", "INN"), "TAIL"), gap=0.3),
+                  mos_part(n, 2, 3.9, ["VSS", "VSS"], ["VSS"], gap=0.3), trim_pair(1, 2)]),
+
+        # nmos mirror and cascodes, class-AB control, output sink and trim switches
+        ("nmos", [mos_part(n, 6, 2, ["VSS", "VSS"], ["VSS"]),
+                  mos_part(n, 6, 2, *interleaved_strips(3, ("SINKP", "SINKN"), ("MIRROR", "MIRROR"), "VSS"), gap=0.3),
+                  mos_part(n, 6, 2, ["VSS", "VSS"], ["VSS"], gap=0.3),
+                  mos_part(n, 5, 1, *single_strips(2, "GATEN", "CASCN", "SINKP")),
+                  mos_part(n, 5, 1, *single_strips(2, "MIRROR", "CASCN", "SINKN")),
+                  mos_part(n, 5, 1, *single_strips(1, "CASCN", "CASCN", "CASCNBOTTOM")),
+                  mos_part(n, 5, 1, *single_strips(1, "ABN", "ABN", "ABN1")),
+                  mos_part(n, 2.5, 1, *single_strips(1, "ABN1", "ABN1", "VSS")),
+                  mos_part(n, 5, 1, *single_strips(1, "GATEP", "ABN", "GATEN")),
+                  mos_part(n, 5, 1, *single_strips(15, "OUT", "GATEN", "VSS"))]
+         + switches(n, 0.5, "VSS", ["TRIM{}", "TRIMBAR{}", "TRIM{}", "TRIMBAR{}"])),
+
+        # output source, class-AB control, pmos cascodes and their bias, and trim switches
+        ("pmos", [mos_part(p, 5, 1, *single_strips(30, "OUT", "GATEP", "VDDA")),
+                  mos_part(p, 5, 1, *single_strips(2, "GATEP", "ABP", "GATEN")),
+                  mos_part(p, 5, 1, *single_strips(8, "GATEP", "CASCP", "FOLDP")),
+                  mos_part(p, 5, 1, *single_strips(8, "MIRROR", "CASCP", "FOLDN")),
+                  mos_part(p, 5, 1, *single_strips(4, "CASCP", "CASCP", "CASCPTOP")),
+                  mos_part(p, 5, 1, ["VDDA", "ABP1", "ABP", "ABP1"], ["ABP1", "ABP", "ABP"])]
+         + switches(p, 1.0, "VDDA", ["TRIMBAR{}", "TRIM{}", "TRIMBAR{}", "TRIM{}"])),
+
+        # folding sources, and the pmos sources of BIASP
+        ("pmos", [mos_part(p, 10, 4, *with_dummies(*folding, "VDDA")), mos_part(p, 10, 4, *with_dummies(*sources, "VDDA"))]),
+
+        # trim ladder, bias resistors and the Miller networks
+        ("passive", resistor_chain(ladder, 1.0, 20.0) + resistor_chain(bias_up, 0.5, 15.0)
+         + resistor_chain(bias_down, 0.5, 16.75)
+         + [dict(kind="res", width=1.0, length=16.0, top="COMPP", bottom="GATEP", gap=2.0),
+            dict(kind="res", width=1.0, length=16.0, top="COMPN", bottom="GATEN", gap=2.0),
+            dict(kind="cap", side=17.0, top="COMPP", bottom="OUT", gap=2.0),
+            dict(kind="cap", side=17.0, top="COMPN", bottom="OUT", gap=1.2)]),
+    ]
+
+
+def cut(cell, layer, x, y):
+    rect(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def part_size(part):
+    """Width, and height above the row's device base, gate straps and resistor heads included."""
+    if part["kind"] == "mos":
+        width = len(part["gates"]) * (part["length"] + 0.38) + 0.3
+        return width, part["stack"] * (part["finger"] + STACK_GAP) - STACK_GAP + 0.48
+    if part["kind"] == "res":
+        return part["width"] + 0.4, part["length"] + 1.22
+    return part["side"] + 2 * PLATE, 2.0 + part["side"] + PLATE
+
+
+def gate_contacts(gates):
+    """Runs of fingers on one gate net, and the fingers of each run that get a contact, one in six."""
+    runs, start = [], 0
+    for index in range(1, len(gates) + 1):
+        if index == len(gates) or gates[index] != gates[start]:
+            runs.append(list(range(start, index)))
+            start = index
+    return runs, [run[(len(run) % 6) // 2::6] for run in runs]
+
+
+def draw_mos_part(cell, part, x, base, rail_y, rail, stubs):
+    """Place a PCell stack, strap its gates, and run each strip and gate up as a stub or down to the rail.
+
+    The PCell puts strip k at k * (l + 0.38) and its gate 0.34 um further on, and contacts no gate."""
+    finger, length, strips, gates = part["finger"], part["length"], part["strips"], part["gates"]
+    pitch = length + 0.38
+    unit = device(cell.layout(), part["model"], w=f"{snap(finger * len(gates)):g}u", l=f"{length:g}u", ng=len(gates))
+    levels = [base + k * (finger + STACK_GAP) for k in range(part["stack"])]
+    top = levels[-1] + finger
+    runs, picks = gate_contacts(gates)
+
+    # Place the stack and strap each run of gates above each PCell
+    for y in levels:
+        place(cell, unit, x, y)
+        for run, chosen in zip(runs, picks):
+            rect(cell, "GatPoly", x + 0.34 + run[0] * pitch, y + finger + 0.18, x + 0.34 + run[-1] * pitch + length,
+                 y + finger + 0.48)
+            for index in chosen:
+                centre = x + 0.34 + index * pitch + length / 2
+                rect(cell, "Cont", centre - 0.08, y + finger + 0.25, centre + 0.08, y + finger + 0.41)
+
+    # Run the gates up, or down to the rail
+    for index in (index for chosen in picks for index in chosen):
+        centre = x + 0.34 + index * pitch + length / 2
+        if gates[index] == rail:
+            rect(cell, "Metal1", centre - 0.105, rail_y + TAP_RAIL / 2, centre + 0.105, top + 0.46)
+        else:
+            stubs.append((centre, gates[index], levels[0] + finger + 0.2))
+
+    # Join the strips across the gaps of the stack, and run them up, or down to the rail
+    # The PCell's own narrow strip is left alone over the diffusion, to keep Metal1 off the gate edges.
+    for index, net in enumerate(strips):
+        centre = x + index * pitch + 0.15
+        for lower, upper in zip(levels, levels[1:]):
+            rect(cell, "Metal1", centre - 0.105, lower + finger - 0.1, centre + 0.105, upper + 0.1)
+        if net == rail:
+            rect(cell, "Metal1", centre - 0.105, rail_y + TAP_RAIL / 2, centre + 0.105, levels[0] + 0.1)
+        else:
+            stubs.append((centre, net, top - 0.1))
+
+
+def draw_passives(cell, parts, places, base, shared, stubs, anchors):
+    """Resistors joined where neighbours share a terminal and MIM capacitors where they share a bottom plate."""
+    groups, last = [], {}
+    for index, (part, x) in enumerate(zip(parts, places)):
+        before = parts[index - 1] if index else None
+        if part["kind"] == "res":
+            width, length = part["width"], part["length"]
+            x0, y0 = x + 0.2, base + 0.61
+            place(cell, device(cell.layout(), "rppd", w=f"{width:g}u", l=f"{length:g}u", b=0), x0, y0)
+            for side, y in (("bottom", y0 - 0.28), ("top", y0 + length + 0.28)):
+                terminal = (side, x0 + width / 2, y)
+                if before and before["kind"] == "res" and before[side] == part[side]:
+                    rect(cell, "Metal1", places[index - 1] + 0.22, y - 0.15, x0 + width - 0.02, y + 0.15)
+                    last[side][1].append(terminal)
+                else:
+                    last[side] = (part[side], [terminal])
+                    groups.append(last[side])
+            continue
+
+        # Bring the top plate out on TopMetal1 to a Metal5 land below the capacitor
+        side = part["side"]
+        x0, y0 = x + PLATE, base + 2.0
+        place(cell, device(cell.layout(), "cmim", w=f"{side:g}u", l=f"{side:g}u"), x0, y0)
+        land_x, land_y = x0 + 3.0, y0 - 1.61
+        rect(cell, "TopMetal1", land_x - 0.82, land_y - 0.63, land_x + 0.82, y0 + 1.0)
+        rect(cell, "TopVia1", land_x - 0.21, land_y - 0.21, land_x + 0.21, land_y + 0.21)
+        rect(cell, "Metal5", land_x - 0.31, land_y - 0.31, land_x + 0.31, land_y + 0.31)
+        anchors.append((land_x, land_y, part["top"], "Metal5"))
+
+        # Join the bottom plate to the last capacitor's, or bring it down to its own anchor
+        if before and before["kind"] == "cap" and before["bottom"] == part["bottom"]:
+            rect(cell, "Metal5", places[index - 1] + side, y0 - PLATE, x0, y0 + side + PLATE)
+        else:
+            tongue = x0 + side - 3.0
+            rect(cell, "Metal5", tongue - 0.31, land_y - 0.31, tongue + 0.31, y0 - PLATE)
+            anchors.append((tongue, land_y, part["bottom"], "Metal5"))
+
+    # Bring out each joined group whose net goes further, from a top end where it has one
+    for net, terminals in groups:
+        if net in shared:
+            side, x, y = max(terminals, key=lambda terminal: terminal[0] == "top")
+            if side == "top":
+                stubs.append((x, net, y))
+            else:
+                anchors.append((x, y, net, "Metal1"))
+
+
+def place_rows(rows):
+    """x of every part, each row centred, and the cell's width and each row's height."""
+    sizes = [[part_size(part) for part in parts] for kind, parts in rows]
+    widths = [sum(size[0] for size in line) + sum(part["gap"] for part in parts[1:])
+              for line, (kind, parts) in zip(sizes, rows)]
+    width = max(widths) + 2 * POWER_EDGE
+    places = []
+    for row_width, line, (kind, parts) in zip(widths, sizes, rows):
+        x, row = (width - row_width) / 2, []
+        for index, (part, size) in enumerate(zip(parts, line)):
+            x += part["gap"] if index else 0.0
+            row.append(x)
+            x += size[0]
+        places.append(row)
+    return places, width, [TAP_RAIL + TAP_GAP + max(size[1] for size in line) for line in sizes]
+
+
+def assign_columns(drawn, width):
+    """A Metal3 column for each port, each net in two channels and each net with an anchor.
+
+    Row k is level 2k and its channel 2k + 1. Columns that share a level stay a pitch apart; an anchored
+    net takes its anchor's x, the others the free place nearest the mean of their stubs."""
+    levels, preferred, forced = {}, {}, {}
+    for number, (row_cell, stubs, anchors, rail) in enumerate(drawn):
+        for x, net, y in stubs:
+            levels.setdefault(net, set()).add(2 * number + 1)
+            preferred.setdefault(net, []).append(x)
+        for x, y, net, layer in anchors:
+            levels.setdefault(net, set()).add(2 * number)
+            assert forced.get(net, x) == x, f"{net} has anchors at two places"
+            forced[net] = x
+    for net in OTA_PORTS:
+        levels.setdefault(net, set()).add(2 * len(drawn))
+    wanted = [net for net in levels
+              if net not in POWER_COLUMNS and (net in OTA_PORTS or net in forced or len(levels[net]) > 1)]
+    wanted.sort(key=lambda net: (net not in forced, min(levels[net]) - max(levels[net])))
+    grid = [POWER_EDGE - 0.8 + k * CHANNEL_PITCH for k in range(int((width - 2 * POWER_EDGE + 1.6) / CHANNEL_PITCH) + 1)]
+    columns = {}
+    for net in wanted:
+        low, high = min(levels[net]), max(levels[net])
+        free = [x for x in ([forced[net]] if net in forced else grid)
+                if not any(abs(x - other) < CHANNEL_PITCH - 1e-6 and low <= span[1] and span[0] <= high
+                           for other, span in columns.values())]
+        assert free, f"no column left for {net}"
+        xs = preferred.get(net, [width / 2])
+        columns[net] = (min(free, key=lambda x: abs(x - sum(xs) / len(xs))), (low, high))
+    return columns
+
+
+def pack_tracks(stubs, columns, width):
+    """Each net's span over the channel, out to its column or nearer power column, packed left edge first."""
+    spans = {}
+    for x, net, y in stubs:
+        spans.setdefault(net, []).append(x)
+    for net, xs in spans.items():
+        if net in POWER_COLUMNS:
+            left, right = POWER_COLUMNS[net][0], width + POWER_COLUMNS[net][1]
+            centre = left if min(xs) - left < right - max(xs) else right
+            xs += [centre - 0.6, centre, centre + 0.6]
+        elif net in columns:
+            xs.append(columns[net][0])
+    ends, order = [], {}
+    for net, xs in sorted(spans.items(), key=lambda item: min(item[1])):
+        slot = next((k for k, end in enumerate(ends) if end + 0.9 < min(xs)), len(ends))
+        ends[slot:slot + 1] = [max(xs)]
+        order[net] = slot
+    return spans, order, len(ends)
+
+
+def ota(layout):
+    """The folded-cascode OTA with its bias, Miller networks and trim, in rows of PCells with a channel above each.
+
+    Every strip and gate that leaves its row rises on Metal1 to a Metal2 track in the channel above, and
+    tracks of one net in different channels meet on a Metal3 column. Ports are labelled at the top edge."""
+    cell = layout.create_cell("ota")
+    rows = ota_rows()
+
+    # Find the nets that a join between neighbouring resistors serves alone
+    uses, joined = {}, set()
+    for kind, parts in rows:
+        for index, part in enumerate(parts):
+            nets = part["strips"] + part["gates"] if part["kind"] == "mos" else [part["top"], part["bottom"]]
+            for net in nets:
+                uses[net] = uses.get(net, 0) + 1
+            if part["kind"] == "res" and index and parts[index - 1]["kind"] == "res":
+                joined |= {part[side] for side in ("top", "bottom") if parts[index - 1][side] == part[side]}
+    shared = {net for net in uses if net not in joined or uses[net] > 2 or net in OTA_PORTS}
+
+    # Draw each row in a cell of its own, collecting its stubs and anchors
+    places, width, heights = place_rows(rows)
+    drawn = []
+    for number, ((kind, parts), line) in enumerate(zip(rows, places)):
+        row_cell = layout.create_cell(f"ota_row{number}")
+        stubs, anchors = [], []
+        rail = "VDDA" if kind == "pmos" else "VSS"
+        if kind == "passive":
+            draw_passives(row_cell, parts, line, TAP_RAIL + TAP_GAP, shared, stubs, anchors)
+        for part, x in zip(parts, line):
+            if part["kind"] == "mos":
+                draw_mos_part(row_cell, part, x, TAP_RAIL + TAP_GAP, 0.0, rail, stubs)
+        drawn.append((row_cell, stubs, anchors, rail))
+
+    # Route, then stack the rows and channels
+    columns = assign_columns(drawn, width)
+    tracks = [pack_tracks(stubs, columns, width) for row_cell, stubs, anchors, rail in drawn]
+    bottoms, y = [], 0.0
+    for height, (spans, order, count) in zip(heights, tracks):
+        bottoms.append(y)
+        y += height + 2 * CHANNEL_MARGIN + max(count - 1, 0) * CHANNEL_PITCH
+    roof = y + 1.0
+
+    def track_y(number, net):
+        return bottoms[number] + heights[number] + CHANNEL_MARGIN + tracks[number][1][net] * CHANNEL_PITCH
+
+    for number, ((kind, parts), (row_cell, stubs, anchors, rail)) in enumerate(zip(rows, drawn)):
+        base = bottoms[number]
+        cell.insert(pya.DCellInstArray(row_cell.cell_index(), pya.DTrans(0, snap(base))))
+
+        # Lay the rail, strapped on Metal2 from edge to edge and tied to its power columns
+        tap = "ntap1" if kind == "pmos" else "ptap1"
+        place(cell, device(layout, tap, w=f"{snap(width - 2 * POWER_EDGE + 2.0):g}u", l=f"{TAP_RAIL:g}u"),
+              POWER_EDGE - 1.0, base)
+        rect(cell, "Metal1", 0.0, base + 0.15, width, base + TAP_RAIL - 0.15)
+        rect(cell, "Metal2", 0.0, base + 0.15, width, base + TAP_RAIL - 0.15)
+        x = POWER_EDGE - 0.5
+        while x < width - POWER_EDGE + 0.5:
+            cut(cell, "Via1", x, base + TAP_RAIL / 2)
+            x += 1.0
+        for centre in (POWER_COLUMNS[rail][0], width + POWER_COLUMNS[rail][1]):
+            for offset in (-0.5, 0.0, 0.5):
+                cut(cell, "Via2", centre + offset, base + TAP_RAIL / 2)
+
+        # Draw the NWell, one piece with the next row's where that is a pmos row too
+        if kind == "pmos":
+            above = number + 1 < len(rows) and rows[number + 1][0] == "pmos"
+            well_top = bottoms[number + 1] if above else base + heights[number] + 0.7
+            rect(cell, "NWell", POWER_EDGE - 1.7, base - 0.7, width - POWER_EDGE + 1.7, well_top)
+
+        # Run each stub up to its track and each track to its column
+        spans, order, count = tracks[number]
+        for x, net, start in stubs:
+            y = track_y(number, net)
+            rect(cell, "Metal1", x - 0.105, base + start, x + 0.105, y + 0.15)
+            cut(cell, "Via1", x, y)
+        for net, xs in spans.items():
+            y = track_y(number, net)
+            rect(cell, "Metal2", min(xs) - 0.25, y - CHANNEL_WIRE / 2, max(xs) + 0.25, y + CHANNEL_WIRE / 2)
+            if net in POWER_COLUMNS:
+                centre = next(x for x in xs if x in (POWER_COLUMNS[net][0], width + POWER_COLUMNS[net][1]))
+                for offset in (-0.5, 0.0, 0.5):
+                    cut(cell, "Via2", centre + offset, y)
+            elif net in columns:
+                cut(cell, "Via2", columns[net][0], y)
+
+        # Drop each anchor to its column
+        for x, y, net, layer in anchors:
+            via(cell, *sorted((layer, "Metal3"), key=METALS.index), x, base + y)
+
+    # Draw the columns from their lowest to their highest connection, ports on to the top edge
+    for net, (x, span) in columns.items():
+        ys = [track_y(number, net) for number in range(len(rows)) if net in tracks[number][1]]
+        ys += [bottoms[number] + y for number, (row_cell, stubs, anchors, rail) in enumerate(drawn)
+               for x_anchor, y, name, layer in anchors if name == net]
+        if net in OTA_PORTS:
+            ys.append(roof)
+            pin(cell, "Metal3", net, x - CHANNEL_WIRE / 2, roof - 1.0, x + CHANNEL_WIRE / 2, roof)
+        rect(cell, "Metal3", x - CHANNEL_WIRE / 2, min(ys) - 0.25, x + CHANNEL_WIRE / 2, min(max(ys) + 0.25, roof))
+
+    # Run the power columns up both edges, labelled at the top left
+    for net, centres in POWER_COLUMNS.items():
+        for centre in (centres[0], width + centres[1]):
+            rect(cell, "Metal3", centre - POWER_COLUMN_WIDTH / 2, 0.0, centre + POWER_COLUMN_WIDTH / 2, roof)
+        pin(cell, "Metal3", net, centres[0] - POWER_COLUMN_WIDTH / 2, roof - 1.0, centres[0] + POWER_COLUMN_WIDTH / 2,
+            roof)
+
+    # Cover every transistor row with one thick-oxide layer
+    transistors = [number for number, (kind, parts) in enumerate(rows) if kind != "passive"]
+    rect(cell, "ThickGateOx", POWER_EDGE - 2.0, bottoms[transistors[0]] - 1.0, width - POWER_EDGE + 2.0,
+         bottoms[transistors[-1]] + heights[transistors[-1]] + 1.0)
+    return cell
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
     folder.mkdir(parents=True, exist_ok=True)
@@ -281,7 +709,7 @@ def main():
 
     # Draw each cell and write it with its subcells
     cells = [switch(layout, "tgate", 2.5, 5.0), switch(layout, "tgate_half", 1.25, 2.5),
-             switch(layout, "tgate_precharge", 0.875, 1.75), caparray(layout)]
+             switch(layout, "tgate_precharge", 0.875, 1.75), caparray(layout), ota(layout)]
     for cell in cells:
         options = pya.SaveLayoutOptions()
         options.add_cell(cell.cell_index())

@@ -106,7 +106,7 @@ decisions miss the 4 ns budget at every corner (9.51 ns up at ss_hot), so that b
 
 ## Layout
 
-Of the integrator core, the capacitor array and the three switch cells are drawn. `layout/core.py` places the
+Of the integrator core, the capacitor array, the three switch cells and the OTA are drawn. `layout/core.py` places the
 kit's own PCells one at a time and draws every wire itself, and `make layout` writes one GDS a cell to
 `build/layout/`. `signoff run signoff/core.toml` checks them (kind analog). The core's own specification row waits
 for the whole core, so that run ends with `SIGNOFF OPEN`.
@@ -117,6 +117,7 @@ for the whole core, so that run ends with `SIGNOFF OPEN`.
 | `tgate` | 3.57 x 14.22 um | 0 errors | 2 devices and 6 ports match | 50.8 um² |
 | `tgate_half` | 3.57 x 10.47 um | 0 errors | 2 devices and 6 ports match | 37.4 um² |
 | `tgate_precharge` | 3.57 x 9.35 um | 0 errors | 2 devices and 6 ports match | 33.4 um² |
+| `ota` | 208.80 x 206.64 um | 0 errors | 131 devices and 14 ports match | 43,146 um² |
 
 Each switch cell stacks a substrate tie, the nmos, the pmos in its NWell and the NWell tie, all under one
 ThickGateOx. Its ports are Metal1 labels: A and B on the two drain and source strips, EN and ENB on the gate
@@ -156,6 +157,53 @@ signoff/core.toml caparray`, Magic, typical):
 Note that the 10.09 fF between C3A and C3B adds straight to C3, and C3's 12.82 um units allow for 32 fF on each
 plate, so the unit size has to be set again once the whole core is extracted (`signoff/pending`, c3_unit_size).
 
+The OTA is drawn in ten rows of PCells, each with a tap rail below it (ptap for nmos rows, ntap for pmos rows
+in one NWell) and a routing channel above it. Every strip and gate that leaves its row rises on Metal1 to a Metal2
+track in the channel, tracks of one net in different channels meet on a Metal3 column, and every port's column
+runs on to the top edge, where it is labelled. VSS and VDDA run up both side edges on Metal3 and feed the rails,
+which are strapped on Metal2. From the bottom up, the rows hold:
+
+| Row | Devices |
+|---|---|
+| 1 and 2 | Trim tails of bits 5 to 2, in stacks of PCells 4 fingers wide |
+| 3 and 4 | Trim pairs of bits 5, 4, 3, 2 and 0, each bit's two devices on their shared source in ABBA stacks (bit 0 as AB), and the tail of bit 1 |
+| 5 | The nmos mirror of IBIAS, the tail split either side of its diode, between dummies, and the tail of bit 0 |
+| 6 | The input pair, 13 fingers each in one diffusion as A BB AA .. B, between dummies, and the trim pair of bit 1 |
+| 7 | The nmos mirror pair (interleaved, between dummies), the nmos cascodes, class-AB control, output sink and the nmos trim switches |
+| 8 | The output source, class-AB control, pmos cascodes and their bias, and the pmos trim switches |
+| 9 | The folding sources, their 14 finger pairs in ABBA order with a dummy finger at each end, and the pmos bias sources |
+| 10 | The trim ladder, the bias resistors (in series pieces), the Miller resistors and the two 17 um MIM capacitors |
+
+Every dummy has all its terminals on its rail, because LVS drops only a dummy whose terminals are all on one net.
+The schematic's estimated wire loads stand in a subcircuit of their own, `ota_wiring`: the benches take it from
+`cells/ota_wiring.spice`, and the drawn OTA's checks take the empty one in `cells/ota_wiring_drawn.spice`, since
+LVS refuses ideal elements and the layout carries its own wiring. The seven loads that the benches simulate are
+unchanged, and `ota_ac` at tt prints the same figures with either arrangement.
+
+The extracted wiring capacitance of the OTA's inner nets, inputs and output (`signoff extract signoff/core.toml
+ota`, Magic, typical), against the schematic's estimates:
+
+| Net | Total | Estimate | To VSS | Largest coupling |
+|---|---|---|---|---|
+| FOLDP | 106.55 fF | 10 fF | 30.98 fF | 15.20 fF to BIASP, 9.06 fF to INP, 7.79 fF to VDDA |
+| FOLDN | 110.08 fF | 10 fF | 24.95 fF | 13.58 fF to BIASP, 8.30 fF to INN, 6.86 fF to VDDA |
+| GATEP | 53.76 fF | 15 fF | 1.77 fF | 27.61 fF to VDDA, 11.44 fF to OUT |
+| GATEN | 39.85 fF | 15 fF | 15.59 fF | 4.71 fF to TRIMHIGH, 3.44 fF to OUT |
+| MIRROR | 32.74 fF | 10 fF | 11.37 fF | 5.56 fF to FOLDN, 2.51 fF to SINKN |
+| TAIL | 40.66 fF | 5 fF | 14.12 fF | 8.32 fF to INP, 6.71 fF to FOLDN, 6.14 fF to IBIAS |
+| OUT | 64.38 fF | 10 fF | 13.35 fF | 11.44 fF to GATEP, 9.90 fF to VDDA |
+| INN | 47.53 fF | none | 31.16 fF | 8.30 fF to FOLDN |
+| INP | 46.70 fF | none | 24.15 fF | 9.06 fF to FOLDP, 8.32 fF to TAIL |
+
+Most of the folding nodes' load is Metal2 track across the trim rows, which are wide because the trim devices are
+18 and 24 um long, and the PCells' own drain strips beside the gates of the folding sources. With the extracted
+OTA in place of its schematic, `ota_ac` prints a phase margin of 67.05 deg at tt and 60.63 deg at ff_hot (68.85
+and 62.37 on the schematic, limit 60) and a gain of 114.23 and 109.08 dB. Those two runs used a copy of
+`signoff/trident.toml` that gives the OTA its layout, so the benches still simulate the schematic, and the settle,
+noise and offset benches have not run on the extraction (`signoff/pending`, ota_wiring). Magic gives the first
+dummy on VSS the whole VSS diffusion of the cell (as = 2,728 um²), which is harmless because all its terminals are
+on VSS.
+
 ## Running it
 
 On a fresh machine of the `chip` kind, `bash .ci/run` installs the packages that the checks use and then runs the
@@ -164,7 +212,7 @@ test command. After that, three commands serve:
 | Command | What it does |
 |---|---|
 | `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb`, `idda_ma` and the run's cost. The run goes in segments that restart from saved node voltages wherever ngspice stops with 'timestep too small' (`doc/simulation.rst`), and its log lists every segment. `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
-| `make layout` | Draws the capacitor array and the switch cells of the integrator core into `build/layout/`. |
+| `make layout` | Draws the capacitor array, the switch cells and the OTA of the integrator core into `build/layout/`. |
 | `make check` | Builds the logic from source, runs the project's tests (closing with a line `N passed, N failed`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. |
 
 The sign-off needs `signoff`, the project's sign-off tool, which this kind of machine has on its PATH. Only its last
@@ -178,8 +226,8 @@ with 'timestep too small' at node vcm. This is a workaround for the simulator an
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block: `ota`, `caparray` (C1, C2, C3 and C3D as drawn), `strongarm_p`, `strongarm` (the NMOS-input latch, in no product netlist and not in the sign-off's library, included by the `comparator` bench alone), `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
-| `layout/` | `core.py`, which draws the capacitor array and the switch cells from the kit's PCells |
+| `cells/` | One SPICE subcircuit a block: `ota` (its estimated wire loads in `ota_wiring`, empty for the drawn OTA), `caparray` (C1, C2, C3 and C3D as drawn), `strongarm_p`, `strongarm` (the NMOS-input latch, in no product netlist and not in the sign-off's library, included by the `comparator` bench alone), `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
+| `layout/` | `core.py`, which draws the capacitor array, the switch cells and the OTA from the kit's PCells |
 | `rtl/` | SystemVerilog: ones count, modulo differentiator and the wrapper that the transistor runs load |
 | `benches/` | ngspice decks of the specification's rows and of the blocks |
 | `scripts/` | Measurements read from the runs (conversion error, supply current, start-up, noise estimate), the trim search, the segmented long run of the whole macro, the device count and the flip-flop stop reproducer |
