@@ -522,12 +522,12 @@ Neutralized and filtered outputs
    stop against three, err_lsb 0.383 in both). The cost rises by 1.0 to 2.8 % in CPU and by 6.6 % in points, over
    the 3 % aim. Note that the changed run's second segment ran at reltol 1.7e-3 after a stop.
 
-Layout of the capacitor array and the switch cells
---------------------------------------------------
+Layout of the integrator core
+-----------------------------
 
-The figures in this section are wiring and plate capacitances of the capacitor array, read per net from the
-netlist of ``signoff extract signoff/core.toml caparray`` (Magic, typical), and rule names from the kit's KLayout
-deck in ``signoff run signoff/core.toml --only drc,lvs``.
+The figures in this section are wiring and plate capacitances of the capacitor array and the wrap gate, read per
+net from the netlist of ``signoff extract signoff/core.toml CELL`` (Magic, typical), and rule names from the kit's
+KLayout deck in ``signoff run signoff/core.toml --only drc,lvs``.
 
 Substrate ring corners
    The ring round the array was four ptap1 cells 0.3 um apart at the corners, so their pSD came within 0.24 um of
@@ -578,3 +578,16 @@ Unequal joining plates of C3D
    C4PJ carried 25.4 fF and C4NJ 22.1 fF. A cycle with no wrap joins one to VX from VRP and the other from VRN, so
    the 3.3 fF difference leaves about 2 mV at VO in every such cycle by hand. The two now run as a shielded pair of
    equal length to adjacent buses, and carry 31.8 and 31.7 fF.
+
+Preamplifier outputs beside the other comparator's
+   In the first wrap gate each Metal3 riser took the free place nearest the middle of its terminals. UPA's riser
+   ran 0.8 um from DNA's past the bias row, so the inputs of the two comparators coupled by 4.88 fF, and the
+   outputs of each preamplifier carried unequal loads (UPA 24.78 fF against 21.40 fF on UPB, DNA 30.25 fF against
+   23.08 fF on DNB). The four risers are now placed ahead of the other signals and keep 1.4 um from every other
+   riser.
+
+Paired risers side by side
+   With each output's riser right beside its partner's, UPA coupled to UPB by 6.64 fF and DNA to DNB by 7.98 fF, which
+   loads the differential output twice over, and DNA rose to 35.45 fF. The 1.4 um now holds between partners too,
+   and each riser takes the free place nearest its partner's. UPA and UPB carry 25.45 and 24.55 fF, DNA and DNB
+   28.04 and 27.63 fF, and the two comparators' inputs couple by 1.88 fF at most (UPA to DNB).

@@ -272,6 +272,278 @@ def caparray(layout):
     return cell
 
 
+# Wrap gate schematic and the rows it is drawn in, top row first
+# A row names its devices by instance path, left to right. A device of two
+# fingers is named once for each finger, which is drawn as a device of its own.
+# A dummy is a finger of the named device with every terminal on the row's supply.
+WRAPGATE_FILES = ["integrator.spice", "preamp.spice", "strongarm_p.spice", "hvgates.spice"]
+COMPARATOR_P = ["XMs2", "XMtail", "XMin1", "XMin2", "XMin2", "XMin1", "XMp1", "XMp2", "XMp2", "XMp1",
+                "XMi2", "XMi4", "XMa1", "XMa2", "XMb2", "XMb1"]
+COMPARATOR_N = ["XMs1", "XMr3", "XMr1", "XMn1", "XMn2", "XMn2", "XMn1", "XMr2", "XMr4", "XMi1", "XMi3",
+                "XMa3", "XMa4", "XMb4", "XMb3"]
+GATES = [("XLUI", 1), ("XLU1", 2), ("XLU2", 2), ("XLU3", 2), ("XLU4", 2), ("XGU1", 2), ("XGU2", 1), ("XGN1", 2),
+         ("XGN2", 2), ("XGN3", 1), ("XGD1", 2), ("XGD2", 1), ("XLD4", 2), ("XLD3", 2), ("XLD2", 2), ("XLD1", 2),
+         ("XLDI", 1)]
+WRAPGATE_ROWS = [
+    ("pmos", ["XBIAS.XMp0", "XPRED.XMtail", "dummy XPRED.XMin1", "XPRED.XMin1", "XPRED.XMin2", "XPRED.XMin2",
+              "XPRED.XMin1", "dummy XPRED.XMin1", "XPREU.XMl1", "XPREU.XMl2"]),
+    ("nmos", ["XBIAS.XMn0", "XBIAS.XMn1", "XPREU.XMtail", "dummy XPREU.XMin1", "XPREU.XMin1", "XPREU.XMin2",
+              "XPREU.XMin2", "XPREU.XMin1", "dummy XPREU.XMin1", "XPRED.XMl1", "XPRED.XMl2"]),
+    ("nmos", ["XBIAS.XR", "XBIAS.XCN", "XBIAS.XCP"]),
+    ("pmos", ["XCMPU." + name for name in COMPARATOR_P]),
+    ("nmos", ["XCMPU." + name for name in COMPARATOR_N]),
+    ("pmos", ["XCMPD." + name for name in COMPARATOR_P]),
+    ("nmos", ["XCMPD." + name for name in COMPARATOR_N]),
+    ("pmos", [f"{gate}.XMp{index}" for gate, inputs in GATES for index in range(1, inputs + 1)]),
+    ("nmos", [f"{gate}.XMn{index}" for gate, inputs in GATES for index in range(1, inputs + 1)]),
+]
+
+# Ports whose wires leave at the top edge; the rest leave at the bottom
+TOP_PORTS = ["VO", "VRP", "VRN", "VDDA", "VSS"]
+SUPPLIES = ["VDDA", "VSS"]
+
+# Preamplifier outputs, whose risers keep clear of all others and each lies nearest its partner's
+PAIRED = {"UPA": "UPB", "UPB": "UPA", "DNA": "DNB", "DNB": "DNA"}
+
+# Row and channel geometry in um
+TILE_GAP = 0.5          # Activ to Activ between devices
+TIE_GAP = 1.2           # tallest device to the well or substrate tie
+LINE = 0.21             # Metal1 from a terminal down to its track
+WIRE_PITCH = 0.6        # Metal2 tracks
+RISER, RISER_SUPPLY = 0.4, 1.0   # Metal3 risers between channels
+
+
+def subcircuits(paths):
+    """Each subcircuit of the files as ports and (instance, nets, model, parameters) lines."""
+    found, body = {}, None
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split("$")[0].split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                body = found.setdefault(words[1], (words[2:], []))[1]
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                nets = [word for word in words[1:] if "=" not in word]
+                parameters = dict(word.split("=") for word in words[1:] if "=" in word)
+                body.append((words[0], nets[:-1], nets[-1], parameters))
+    return found
+
+
+def flatten(library, name, prefix="", outer=None):
+    """Kit devices under a subcircuit as {path: (model, nets, parameters)}, inner nets named by path."""
+    ports, body = library[name]
+    mapping = dict(zip(ports, outer or ports))
+    devices = {}
+    for instance, nets, model, parameters in body:
+        nets = [mapping.get(net, prefix + net) for net in nets]
+        if model in library:
+            devices.update(flatten(library, model, f"{prefix}{instance}.", nets))
+        else:
+            devices[prefix + instance] = (model, nets, parameters)
+    return devices
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+def tile(layout, model, nets, parameters, fingers):
+    """One finger or passive device: width, height, terminal lines (x, y, net) and a drawing function."""
+    if model.startswith("sg13_hv"):
+        w, l = microns(parameters["w"]) / fingers, microns(parameters["l"])
+        part = device(layout, "nmosHV" if "nmos" in model else "pmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=1)
+
+        def draw(cell, x, y):
+            place(cell, part, x, y)
+            gate = x + 0.34 + l / 2
+            rect(cell, "GatPoly", x + 0.34, y - 0.48, x + 0.34 + l, y - 0.18)
+            rect(cell, "Cont", gate - 0.08, y - 0.41, gate + 0.08, y - 0.25)
+        return l + 0.68, w, [(0.15, 0.2, nets[0]), (0.34 + l / 2, -0.2, nets[1]), (l + 0.53, 0.2, nets[2])], draw
+
+    if model == "rppd":
+        # Turn it on its side with both ends on the right, and jog the upper end right past the lower
+        part = device(layout, "rppd", w=parameters["w"], l=parameters["l"], b=parameters["b"])
+        turn = pya.DTrans(1, False, 0, 0)
+        box = turn * part.dbbox()
+        shift = pya.DVector(-box.left, 0.3 - box.bottom)
+        pads = [(turn * shape.dbbox()).moved(shift) for shape in part.each_shape(layout.layer(*LAYERS["Metal1"]))]
+        lower, upper = sorted(pads, key=lambda pad: pad.bottom)
+        jog = box.width() + 0.6
+
+        def draw(cell, x, y):
+            cell.insert(pya.DCellInstArray(part.cell_index(), pya.DTrans(1, False, snap(x + shift.x), snap(y + shift.y))))
+            rect(cell, "Metal1", x + upper.left, y + upper.bottom, x + jog + LINE / 2, y + upper.top)
+        return jog + 0.2, box.height() + 0.3, [(lower.center().x, lower.center().y, nets[0]),
+                                               (jog, upper.center().y, nets[1])], draw
+
+    # cap_cmim: top plate out on TopMetal1 below the plate, bottom plate down from its Metal5
+    width, length = microns(parameters["w"]), microns(parameters["l"])
+    part = device(layout, "cmim", w=parameters["w"], l=parameters["l"])
+
+    def draw(cell, x, y):
+        x0, y0 = x + PLATE, y + 2.0
+        place(cell, part, x0, y0)
+        top, land = x0 + 1.5, y0 - 1.3
+        rect(cell, "TopMetal1", top - 0.82, y0 + 1.0, top + 0.82, land - 0.63)
+        rect(cell, "TopVia1", top - 0.21, land - 0.21, top + 0.21, land + 0.21)
+        rect(cell, "Metal5", top - 0.31, land - 0.31, top + 0.31, land + 0.31)
+        via(cell, "Metal1", "Metal5", top, land)
+        via(cell, "Metal1", "Metal5", x0 + width - 1.5, y0 - 0.35)
+    return width + 2 * PLATE, length + 2.6, [(PLATE + 1.5, 0.7, nets[0]), (PLATE + width - 1.5, 1.65, nets[1])], draw
+
+
+def cut(cell, x, y):
+    """Via1 from a terminal line onto a track, with no more metal than the rules ask."""
+    rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "Metal1", x - LINE / 2, y - 0.145, x + LINE / 2, y + 0.145)
+    rect(cell, "Metal2", x - 0.145, y - 0.15, x + 0.145, y + 0.15)
+
+
+def tracks(spans):
+    """Pack spans into as few tracks as possible, lowest start first."""
+    ends, track = [], {}
+    for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1][0]):
+        free = [index for index, end in enumerate(ends) if end + 0.3 <= x1]
+        index = free[0] if free else len(ends)
+        ends[index:index + 1] = [x2]
+        track[net] = index
+    return track
+
+
+def wrapgate(layout):
+    """Preamplifiers, wrap comparators, hold latches and enables in rows over Metal2 channels."""
+    cell = layout.create_cell("wrapgate")
+    folder = Path(__file__).resolve().parent.parent / "cells"
+    library = subcircuits([folder / name for name in WRAPGATE_FILES])
+    devices = flatten(library, "wrapgate")
+    ports = library["wrapgate"][0]
+
+    # Lay out each row's tiles from the left, and its tie's line down the left end
+    rows, used = [], {}
+    for well, names in WRAPGATE_ROWS:
+        row = {"well": well, "tiles": [], "lines": [], "obstacles": []}
+        x = 0.0
+        for name in names:
+            model, nets, parameters = devices[name.split()[-1]]
+            fingers = int(parameters.get("ng", 1))
+            if name.startswith("dummy"):
+                nets = ["VDDA" if well == "pmos" else "VSS"] * 3
+            else:
+                used[name] = used.get(name, 0) + 1
+            width, height, lines, draw = tile(layout, model, nets, parameters, fingers)
+            row["tiles"].append((x, width, height, model, draw))
+            row["lines"] += [(x + dx, dy, net) for dx, dy, net in lines]
+            if model == "cap_cmim":
+                row["obstacles"] += [x + dx for dx, dy, net in lines]
+            x += width + TILE_GAP
+        row["width"] = x - TILE_GAP
+        row["height"] = max(height for x, width, height, model, draw in row["tiles"])
+        row["tie"] = 1.0 if well == "pmos" else 0.78
+        row["lines"].append((-1.2, row["height"] + TIE_GAP + 0.3, "VDDA" if well == "pmos" else "VSS"))
+        rows.append(row)
+    wrong = {name for name in devices if used.get(name, 0) != int(devices[name][2].get("ng", 1))}
+    assert not wrong, f"rows place these devices wrongly: {sorted(wrong)}"
+
+    # Give every net that spans channels, or is a port, a Metal3 riser
+    # A riser takes the first free place nearest the middle of its terminals, kept
+    # clear of risers that share a channel with it and of the capacitors' via stacks.
+    count = len(rows)
+    channels = {}
+    for index, row in enumerate(rows):
+        for x, dy, net in row["lines"]:
+            channels.setdefault(net, {}).setdefault(index, []).append(x)
+    risers = {}
+    order = sorted(channels, key=lambda net: (net not in SUPPLIES, net not in ports, net not in PAIRED,
+                                              -len(channels[net]), net))
+    for net in order:
+        spread = channels[net]
+        if len(spread) < 2 and net not in ports:
+            continue
+        low = -1 if net in TOP_PORTS else min(spread)
+        high = count if net in ports and net not in TOP_PORTS else max(spread)
+        width = RISER_SUPPLY if net in SUPPLIES else RISER
+        xs = [x for index in spread for x in spread[index]]
+        middle = sum(xs) / len(xs)
+        if PAIRED.get(net) in risers:
+            middle = risers[PAIRED[net]][0]
+        crossed = [rows[index] for index in range(low + 1, min(high, count - 1) + 1)]
+        for step in range(4000):
+            x = snap(middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
+            clear = all(abs(x - other[0]) >= (width + other[3]) / 2 + (1.4 if net in PAIRED or name in PAIRED else 0.4)
+                        for name, other in risers.items() if other[1] <= high and low <= other[2])
+            clear = clear and all(abs(x - obstacle) >= width / 2 + 0.5 for row in crossed for obstacle in row["obstacles"])
+            if clear:
+                break
+        else:
+            raise RuntimeError(f"no room for the riser of {net}")
+        risers[net] = (x, low, high, width)
+
+    # Pack each channel's spans into tracks
+    for index, row in enumerate(rows):
+        spans = {}
+        for x, dy, net in row["lines"]:
+            spans.setdefault(net, [x, x])
+            spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
+        for net, (x, low, high, width) in risers.items():
+            if net in spans:
+                spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
+        row["spans"] = {net: (x1 - 0.3, x2 + 0.3) for net, (x1, x2) in spans.items()}
+        row["track"] = tracks(row["spans"])
+
+    # Stack the rows from the top: tie, devices, then the channel below them
+    y = 0.0
+    for row in rows:
+        row["tie_y"] = y - row["tie"]
+        row["y"] = row["tie_y"] - TIE_GAP - row["height"]
+        row["track_y"] = {net: row["y"] - 1.0 - index * WIRE_PITCH for net, index in row["track"].items()}
+        y = row["y"] - 1.0 - (max(row["track"].values()) + 1) * WIRE_PITCH
+    top, bottom = 1.0, y
+
+    for row in rows:
+        base, right = row["y"], row["width"]
+
+        # Place the devices, the tie across the row and the well, implant and oxide round them
+        for x, width, height, model, draw in row["tiles"]:
+            draw(cell, x, base)
+        kind = "ntap1" if row["well"] == "pmos" else "ptap1"
+        place(cell, device(layout, kind, w=f"{snap(right + 2.1):.3f}u", l=f"{row['tie']}u"), -1.6, row["tie_y"])
+        mos = [(x, width, height) for x, width, height, model, draw in row["tiles"] if model.startswith("sg13_hv")]
+        if mos:
+            left, end = mos[0][0], mos[-1][0] + mos[-1][1]
+            tallest = max(height for x, width, height in mos)
+            rect(cell, "ThickGateOx", left - 0.7, base - 0.75, end + 0.7, base + tallest + 0.62)
+        if row["well"] == "pmos":
+            rect(cell, "NWell", -2.22, base - 0.62, right + 1.12, row["tie_y"] + row["tie"] + 0.62)
+            rect(cell, "pSD", left - 0.18, base - 0.4, end + 0.18, base + tallest + 0.4)
+
+        # Run each terminal down to its net's track
+        for x, dy, net in row["lines"]:
+            y = row["track_y"][net]
+            rect(cell, "Metal1", x - LINE / 2, y - 0.145, x + LINE / 2, base + dy)
+            cut(cell, x, y)
+
+        # Draw the tracks and drop each riser onto its tracks
+        for net, (x1, x2) in row["spans"].items():
+            y = row["track_y"][net]
+            rect(cell, "Metal2", x1, y - 0.15, x2, y + 0.15)
+            if net in risers:
+                via(cell, "Metal2", "Metal3", risers[net][0], y)
+
+    # Draw the risers and label the ports at their edges
+    for net, (x, low, high, width) in risers.items():
+        levels = [row["track_y"][net] for row in rows if net in row["track_y"]]
+        y1 = bottom if high == count else min(levels) - 0.2
+        y2 = top if low == -1 else max(levels) + 0.2
+        rect(cell, "Metal3", x - width / 2, y1, x + width / 2, y2)
+        if net in ports:
+            y = top - 1.0 if low == -1 else bottom
+            pin(cell, "Metal3", net, x - width / 2, y, x + width / 2, y + 1.0)
+    return cell
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
     folder.mkdir(parents=True, exist_ok=True)
@@ -281,7 +553,8 @@ def main():
 
     # Draw each cell and write it with its subcells
     cells = [switch(layout, "tgate", 2.5, 5.0), switch(layout, "tgate_half", 1.25, 2.5),
-             switch(layout, "tgate_precharge", 0.875, 1.75), caparray(layout)]
+             switch(layout, "tgate_precharge", 0.875, 1.75), caparray(layout),
+             wrapgate(layout)]
     for cell in cells:
         options = pya.SaveLayoutOptions()
         options.add_cell(cell.cell_index())

@@ -106,7 +106,7 @@ decisions miss the 4 ns budget at every corner (9.51 ns up at ss_hot), so that b
 
 ## Layout
 
-Of the integrator core, the capacitor array and the three switch cells are drawn. `layout/core.py` places the
+Of the integrator core, the capacitor array, the three switch cells and the wrap gate are drawn. `layout/core.py` places the
 kit's own PCells one at a time and draws every wire itself, and `make layout` writes one GDS a cell to
 `build/layout/`. `signoff run signoff/core.toml` checks them (kind analog). The core's own specification row waits
 for the whole core, so that run ends with `SIGNOFF OPEN`.
@@ -117,6 +117,7 @@ for the whole core, so that run ends with `SIGNOFF OPEN`.
 | `tgate` | 3.57 x 14.22 um | 0 errors | 2 devices and 6 ports match | 50.8 um² |
 | `tgate_half` | 3.57 x 10.47 um | 0 errors | 2 devices and 6 ports match | 37.4 um² |
 | `tgate_precharge` | 3.57 x 9.35 um | 0 errors | 2 devices and 6 ports match | 33.4 um² |
+| `wrapgate` | 59.40 x 120.42 um | 0 errors | 124 devices and 14 ports match | 7,153 um² |
 
 Each switch cell stacks a substrate tie, the nmos, the pmos in its NWell and the NWell tie, all under one
 ThickGateOx. Its ports are Metal1 labels: A and B on the two drain and source strips, EN and ENB on the gate
@@ -156,6 +157,44 @@ signoff/core.toml caparray`, Magic, typical):
 Note that the 10.09 fF between C3A and C3B adds straight to C3, and C3's 12.82 um units allow for 32 fF on each
 plate, so the unit size has to be set again once the whole core is extracted (`signoff/pending`, c3_unit_size).
 
+The wrap gate holds the two preamplifiers and their bias, the two wrap comparators, the hold latches and the wrap
+enables in nine rows. From the top they are the pmos half of both preamplifiers, their nmos half with the bias
+transistors, the bias resistor (turned on its side) with its two MIM capacitors, then a pmos and an nmos row for
+the up comparator, for the down comparator and for the gates. Each row carries its NWell or substrate tie along its
+top edge. A device of two fingers is drawn as two devices of one finger, and LVS merges them again. Each
+preamplifier's input pair is interdigitated as ABBA, with a dummy finger at each end whose terminals all sit on the
+row's supply. LVS drops the dummies, and the extracted netlist keeps them.
+
+Every terminal runs down on Metal1 to a Metal2 track in the channel below its row, and a Metal3 riser joins a net's
+tracks in different channels. The risers of UPA and UPB, and of DNA and DNB, keep 1.4 um from every other riser, so
+that each output of a pair sees the same wiring. VO, VRP and VRN reach only the two preamplifier rows and leave at
+the top edge. STW and P3 come no nearer to them than 30 um, and the extraction finds no capacitance between them.
+
+| Port | Metal | Edge |
+|---|---|---|
+| VO, VRP, VRN | Metal3 riser, 0.4 um | top |
+| VDDA, VSS | Metal3 riser, 1 um | top |
+| STW, P3, P3B | Metal3 riser, 0.4 um | bottom |
+| WUP, WUPB, WDN, WDNB, WNO, WNOB | Metal3 riser, 0.4 um | bottom |
+
+The extracted wiring capacitance of the wrap gate's nets (`signoff extract signoff/core.toml wrapgate`, Magic,
+typical):
+
+| Net | Total | To VSS | To VDDA | Largest coupling |
+|---|---|---|---|---|
+| VO | 18.82 fF | 4.68 fF | 5.48 fF | 2.24 fF to the nmos preamplifier's tail, 2.20 fF to UPB, 1.94 fF to DNA |
+| VRP | 8.26 fF | 3.91 fF | 0.56 fF | 1.38 fF to UPA, 0.74 fF to VO |
+| VRN | 8.84 fF | 1.27 fF | 3.10 fF | 2.21 fF to the pmos preamplifier's tail, 1.18 fF to DNA |
+| STW | 9.30 fF | 4.19 fF | 1.91 fF | 1.21 and 1.11 fF to the comparators' inverted strobes |
+| UPA | 25.45 fF | 3.06 fF | 5.95 fF | 3.12 fF to its comparator's sideP, 2.11 fF to UPB |
+| UPB | 24.55 fF | 7.37 fF | 3.80 fF | 2.57 fF to its comparator's sideN, 2.20 fF to VO, 2.11 fF to UPA |
+| DNA | 28.04 fF | 6.89 fF | 2.73 fF | 4.25 fF to DNB, 3.12 fF to its comparator's sideP |
+| DNB | 27.63 fF | 6.36 fF | 5.22 fF | 4.25 fF to DNA, 2.57 fF to its comparator's sideN |
+
+The integrator's schematic estimates 40 fF on VO for all of its wiring. The array's 54.94 fF and the wrap gate's
+18.82 fF already pass it, and the preamplifier outputs carry 25 to 28 fF that the schematic leaves out, so the wrap
+thresholds and decision time have to be simulated again on the extracted core.
+
 ## Running it
 
 On a fresh machine of the `chip` kind, `bash .ci/run` installs the packages that the checks use and then runs the
@@ -164,7 +203,7 @@ test command. After that, three commands serve:
 | Command | What it does |
 |---|---|
 | `make convert` | Runs the whole converter on transistors at the typical corner (-1 dBFS sine over 128 cycles, logic in Icarus through d_cosim) and prints its figures, among them `err_lsb`, `idda_ma` and the run's cost. The run goes in segments that restart from saved node voltages wherever ngspice stops with 'timestep too small' (`doc/simulation.rst`), and its log lists every segment. `make convert CYCLES=4` runs the first 4 cycles of the same sine. |
-| `make layout` | Draws the capacitor array and the switch cells of the integrator core into `build/layout/`. |
+| `make layout` | Draws the drawn cells of the integrator core into `build/layout/`. |
 | `make check` | Builds the logic from source, runs the project's tests (closing with a line `N passed, N failed`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. |
 
 The sign-off needs `signoff`, the project's sign-off tool, which this kind of machine has on its PATH. Only its last
@@ -179,7 +218,7 @@ with 'timestep too small' at node vcm. This is a workaround for the simulator an
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block: `ota`, `caparray` (C1, C2, C3 and C3D as drawn), `strongarm_p`, `strongarm` (the NMOS-input latch, in no product netlist and not in the sign-off's library, included by the `comparator` bench alone), `preamp` (NMOS- and PMOS-input preamplifiers and their bias), `flashlatch`, `ladder`, `tgate`, `hvgates` (inverter, NAND, NOR, flip-flop), `phasegen`, `levelshift`, and the levels above them: `integrator`, `flash`, `trident` |
-| `layout/` | `core.py`, which draws the capacitor array and the switch cells from the kit's PCells |
+| `layout/` | `core.py`, which draws the integrator core's cells from the kit's PCells |
 | `rtl/` | SystemVerilog: ones count, modulo differentiator and the wrapper that the transistor runs load |
 | `benches/` | ngspice decks of the specification's rows and of the blocks |
 | `scripts/` | Measurements read from the runs (conversion error, supply current, start-up, noise estimate), the trim search, the segmented long run of the whole macro, the device count and the flip-flop stop reproducer |
