@@ -11,9 +11,10 @@ RSRC vcm vin 500
 .save v(vdda) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.vo) v(vrp) v(vrn)
 
 * reltol 1e-3 and KLU: at the configuration's 1e-4 the run took longer than its 30-minute limit.
-* chgtol 1e-15: at the default 1e-14 the runs at tt and ss_cold stopped with 'timestep too small' (at 4.64 and
-* 0.22 us), and the tighter charge tolerance runs every corner through at 1.5 to 1.9 times the CPU time.
-.option reltol=1e-3 klu chgtol=1e-15
+* chgtol 1e-16: at the default 1e-14 the runs at tt and ss_cold stopped with 'timestep too small', and once the
+* flash outputs got their buffers and filters 1e-15 stopped at tt, ss_cold and ff_hot too (node vcm, 0.98 to
+* 4.31 us). 1e-16 ran all three through.
+.option reltol=1e-3 klu chgtol=1e-16
 
 .control
 tran 5n 8u uic

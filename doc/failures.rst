@@ -335,6 +335,13 @@ A retry that loosened a tolerance
    A stop is cured by tightening a setting, never by loosening one, so the retries are now reltol 1.7e-3,
    chgtol 1e-15 (the measured cure of the junction-resistor stops), and reltol 1e-3 with chgtol 1e-15.
 
+Start-up stops after the flash changes
+   The whole CI on commit b3ece65 ended SIGNOFF FAIL because the start-up bench stopped with 'timestep too small'
+   at node vcm at tt, ss_cold and ff_hot (1.64, 0.98 and 4.31 us) at chgtol 1e-15, after the flash outputs got
+   their buffers, filters and MIMs. It had last run at every corner before those changes. chgtol 1e-16 ran tt,
+   ss_cold and ff_hot through with 2 cycles each (620 to 698 CPU-s a run, with six runs side by side); maxord 1 with
+   chgtol 1e-15 was tried beside it and stopped before it ended, as it was slower.
+
 Repeated times in a merged long run
    The 128-cycle ramp at tt of a whole sign-off ended with 'merged time does not increase' after all its segments
    had run. One segment's table held three rows at 2.88999257 us: as it recovered from a failed step, ngspice
@@ -531,12 +538,12 @@ Neutralized and filtered outputs
    stop against three, err_lsb 0.383 in both). The cost rises by 1.0 to 2.8 % in CPU and by 6.6 % in points, over
    the 3 % aim. Note that the changed run's second segment ran at reltol 1.7e-3 after a stop.
 
-Layout of the capacitor array and the switch cells
---------------------------------------------------
+Layout of the integrator core
+-----------------------------
 
-The figures in this section are wiring and plate capacitances of the capacitor array, read per net from the
-netlist of ``signoff extract signoff/core.toml caparray`` (Magic, typical), and rule names from the kit's KLayout
-deck in ``signoff run signoff/core.toml --only drc,lvs``.
+The figures in this section are wiring and plate capacitances of the capacitor array and the wrap gate, read per
+net from the netlist of ``signoff extract signoff/core.toml CELL`` (Magic, typical), and rule names from the kit's
+KLayout deck in ``signoff run signoff/core.toml --only drc,lvs``.
 
 Substrate ring corners
    The ring round the array was four ptap1 cells 0.3 um apart at the corners, so their pSD came within 0.24 um of
@@ -606,3 +613,16 @@ Folding nodes far over their estimate
    pairs are now ABBA stacks in two rows, Metal1 joins the PCells' drain strips only between and above the PCells,
    and the track pitch is 1.0 um, which gives 106.6 and 110.1 fF. With that extraction ``ota_ac`` keeps 60.63 deg
    of phase margin at ff_hot against 62.37 deg on the schematic. Settle, noise and offset have not run on it.
+
+Preamplifier outputs beside the other comparator's
+   In the first wrap gate each Metal3 riser took the free place nearest the middle of its terminals. UPA's riser
+   ran 0.8 um from DNA's past the bias row, so the inputs of the two comparators coupled by 4.88 fF, and the
+   outputs of each preamplifier carried unequal loads (UPA 24.78 fF against 21.40 fF on UPB, DNA 30.25 fF against
+   23.08 fF on DNB). The four risers are now placed ahead of the other signals and keep 1.4 um from every other
+   riser.
+
+Paired risers side by side
+   With each output's riser right beside its partner's, UPA coupled to UPB by 6.64 fF and DNA to DNB by 7.98 fF, which
+   loads the differential output twice over, and DNA rose to 35.45 fF. The 1.4 um now holds between partners too,
+   and each riser takes the free place nearest its partner's. UPA and UPB carry 25.45 and 24.55 fF, DNA and DNB
+   28.04 and 27.63 fF, and the two comparators' inputs couple by 1.88 fF at most (UPA to DNB).
