@@ -340,7 +340,7 @@ Start-up stops after the flash changes
    at node vcm at tt, ss_cold and ff_hot (1.64, 0.98 and 4.31 us) at chgtol 1e-15, after the flash outputs got
    their buffers, filters and MIMs. It had last run at every corner before those changes. chgtol 1e-16 ran tt,
    ss_cold and ff_hot through with 2 cycles each (620 to 698 CPU-s a run, with six runs side by side); maxord 1 with
-   chgtol 1e-15 was tried beside it and stopped before it ended, as it was slower.
+   chgtol 1e-15 was started beside it and ended unfinished once 1e-16 had run through, being slower.
 
 Repeated times in a merged long run
    The 128-cycle ramp at tt of a whole sign-off ended with 'merged time does not increase' after all its segments

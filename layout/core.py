@@ -697,6 +697,9 @@ def ota(layout):
     transistors = [number for number, (kind, parts) in enumerate(rows) if kind != "passive"]
     rect(cell, "ThickGateOx", POWER_EDGE - 2.0, bottoms[transistors[0]] - 1.0, width - POWER_EDGE + 2.0,
          bottoms[transistors[-1]] + heights[transistors[-1]] + 1.0)
+    return cell
+
+
 # Wrap gate schematic and the rows it is drawn in, top row first
 # A row names its devices by instance path, left to right. A device of two
 # fingers is named once for each finger, which is drawn as a device of its own.

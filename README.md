@@ -35,7 +35,7 @@ prints the same figures, and the sign-off run holds them to the specification.
 | In-band input-referred thermal noise, estimate | ≤ 45 uVrms | 46.5 at ff_hot (39.1 at tt, 33.0 at ss_cold, 41.0 at ss_hot) | -1.5 uVrms | `noise` (across the departing capacitor), four corners | missed at ff_hot |
 | Offset after trim, code held over supply and temperature | ≤ 2 mV | 1.417 mV at ff_hot (sample 3, 3.6 V, -40 C); 0.798 to 1.264 mV at tt, 0.669 to 1.392 at ss_hot, 0.885 to 1.417 at ff_hot | 0.583 mV | `offset`, 10 samples at each of tt, ss_hot and ff_hot in the whole sign-off on commit ac4a48b, each stopped point retried (doc/simulation.rst) | met |
 | Offset before trim | reported | 13.19 mV at ff_hot (sample 2); 0.085 to 13.19 mV over the 30 samples | | `offset`, as above | reported |
-| Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at the four corners (chgtol 1e-15) in the whole sign-off on commit ac4a48b, and 2 at tt again once the spare comparators were taken out | met |
+| Start-up from 0 V, cycles | ≤ 8 | 2 at every corner | 6 cycles | `startup` at chgtol 1e-16 at tt, ss_cold and ff_hot (the bench's deck from the whole CI on commit b3ece65, run again with that one setting changed), and 2 at ss_hot in that CI at chgtol 1e-15 | met |
 | Ramp error, every corner | ≤ 1.5 LSB | 0.958 LSB at ss_cold (0.958 at tt, 0.946 at ss_hot, 0.916 at ff_hot) | 0.542 LSB | `ramp` at the four corners in the whole CI on commit b3ece65, x read at the source | met |
 | Flash reading against the taps below VO (budget) | within one unit | one unit high in one cycle of the ramp at ss_hot (22.72 us), exact in every other cycle of the four 128-cycle ramps and the convert; VO kicked 4.67 mV at most (ff_hot) | none beyond one unit | `ramp` at the four corners and `convert` at tt in the whole CI on commit b3ece65, `flash_reading.py` | met |
 | Sine error, tt | ≤ 1.5 LSB | 0.950 LSB over 128 outputs | 0.550 LSB | `convert` at tt in the whole CI on commit b3ece65, x read at the source | met |
@@ -317,7 +317,7 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `settle` (six cycles with the real flash, slot 3 stretched to 1 us) | 645 s at tt, about 11 CPU-minutes at each corner | 4 (and 11 runs in `make settle-mismatch`, outside the sign-off) |
 | `noise` | 2 to 4 s | 4 |
 | `offset` | 337 to 438 CPU-s a sample (a search and nine held points, with a retry of each point that stops) | 10 samples at 3 corners, about 190 CPU-minutes |
-| `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-15) | 854 CPU-s at tt (1,020 to 1,270 at the four corners with the spare comparators, whole sign-off) | 4 |
+| `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-16) | 620 to 698 CPU-s at tt, ss_cold and ff_hot with six runs side by side | 4 |
 | `stop_repro` | 190 CPU-s at tt | none, design bench |
 | `phasegen` | 107 to 128 s | none, design bench |
 | `wrap_threshold` (16 to 18 runs of one cycle) | 403 to 614 s | none, design bench |
