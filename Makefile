@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CYCLES ?= 128
 
-.PHONY: all rtl layout test signoff pending check convert settle-mismatch clean FORCE
+.PHONY: all rtl layout layout-plot test signoff pending check convert settle-mismatch clean FORCE
 
 all: rtl
 
@@ -26,6 +26,10 @@ build/convert_cycles.inc: FORCE
 # Draw the integrator core's cells from the kit's PCells (build/layout/CELL.gds)
 layout:
 	$(KLAYOUT_PYTHON) layout/core.py build/layout
+
+# Plot the drawn cells into doc/img/core_cells.png, which is committed
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout doc/img/core_cells.png
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -101,6 +101,11 @@ kit's own PCells one at a time and draws every wire itself, and `make layout` wr
 `build/layout/`. `signoff run signoff/core.toml` checks them (kind analog). The core's own specification row waits
 for the whole core, so that run ends with `SIGNOFF OPEN`.
 
+![The capacitor array, the OTA and the wrap gate as drawn](doc/img/core_cells.png)
+
+The plot (`doc/img/core_cells.png`, written by `make layout-plot` from the GDS of `make layout`) shows, from the left,
+the capacitor array, the OTA and the wrap gate at one scale, text layers hidden.
+
 | Cell | Size | DRC, kit's KLayout deck on one thread | LVS | Area |
 |---|---|---|---|---|
 | `caparray` | 120.72 x 140.22 um | 0 errors | 16 devices and 11 ports match | 16,927 um² |
