@@ -330,6 +330,13 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 The settle bench with the real flash adds about 44 CPU-minutes to a sign-off (four corners at about 11 each) against
 under 2 before.
 
+A whole `bash .ci/run` on a clean clone with an empty HOME, on commit 22fd631, took 92 minutes 32 s on 8 cores and
+688 CPU-minutes of user time, with one layout run of one core beside it, and ended `SIGNOFF OPEN` for both
+configurations, every open row standing in `signoff/pending`. Its ramp, convert and settle figures equal those of
+commit b3ece65 below. `startup` ran every corner through at chgtol 1e-16, and the convert at tt recovered 22 stops,
+one of them (35.59 us) only by the retry at chgtol 1e-15, at 74.8 CPU-s a microsecond and 5,121 CPU-s in all.
+The ramps took 4,186 to 4,952 CPU-s (61.1 to 72.3 CPU-s a microsecond).
+
 A whole `bash .ci/run` on a clean clone with an empty HOME, on commit b3ece65, took 97 minutes 27 s on 8 cores and
 690 CPU-minutes of user time, with up to three other runs of one core each beside it. It ended `SIGNOFF FAIL` with
 94 tests passed, because `startup` stopped with 'timestep too small' at tt, ss_cold and ff_hot (design failures,
