@@ -17,6 +17,23 @@ the input with first-order shaped quantization noise. The target is 65 dB SNDR i
                                               flash outputs at VDDD, CLKD level shifter ────────┴─► ones count ─► modulo differentiator ─► y[5:0], OVR
 ```
 
+## Ports
+
+The macro (`cells/trident.spice`) has these pins.
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDDA, VSS | supply | 3.0 to 3.6 V | analog supply and common ground |
+| VDDD | supply | 1.08 to 1.32 V | output side of the level shifters |
+| VIN | input | VCM ± 0.5625 V | signal |
+| VCM | input | VDDA/2 | common mode |
+| VRP, VRN | input | VCM ± 0.6 V | reference, VRP − VRN = VR = 1.2 V |
+| IBIAS | input | 10 µA into the macro | bias current |
+| CLK | input | VSS to VDDA, 6 MHz, 50 % duty | master clock; a 1.2 V clock does not run the phase generator |
+| TRIM0 to TRIM5 | input | VSS or VDDA, static | offset trim code; a pin driven high at 1.2 V reads as 0 |
+| T0 to T30 | output | VDDD | flash thermometer code, valid on CLKD's rising edge |
+| CLKD | output | VDDD, 2 MHz | clock for the logic |
+
 ## Results
 
 Every figure below comes from the schematic, since the integrator core is not drawn whole yet (see Layout), and
@@ -289,12 +306,12 @@ rail (design failures, "Flash outputs and thin-oxide stress").
 A 128-cycle run is 137 clocked cycles (68.5 us) with its start, in segments at reltol 2e-3 with KLU and trtol 1
 (schematic). Each run prints its own stops, CPU-s a microsecond and time points a cycle when it ends:
 
-| Corner | Before: stops, CPU-s a microsecond, time points a cycle | After: stops, CPU-s a microsecond, time points a cycle |
-|---|---|---|
-| tt | `convert`: 20 stops, 73.4 (5,024 CPU-s), 1,369; `ramp`: 18 stops, 76.2 (5,218 CPU-s), not printed | `convert`: 22 stops, 78.2 (5,355 CPU-s), 1,480; `ramp`: 26 stops, 73.6 (5,044 CPU-s), 1,337 |
-| ss_cold | `ramp`: 22 stops, 75.7 (5,185 CPU-s), 1,373 | `ramp`: 24 stops, 75.6 (5,181 CPU-s), 1,338 |
-| ss_hot | `ramp`: 4 stops, 65.6 (4,497 CPU-s), 1,274 | `ramp`: 1 stop, 63.8 (4,372 CPU-s), 1,206 |
-| ff_hot | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 | `ramp`: 8 stops, 67.6 (4,633 CPU-s), 1,294 |
+| Corner | Before: stops, CPU-s a microsecond, time points a cycle | After: stops, CPU-s a microsecond, time points a cycle | Commit 9bd8214, machine at about half speed |
+|---|---|---|---|
+| tt | `convert`: 20 stops, 73.4 (5,024 CPU-s), 1,369; `ramp`: 18 stops, 76.2 (5,218 CPU-s), not printed | `convert`: 22 stops, 78.2 (5,355 CPU-s), 1,480; `ramp`: 26 stops, 73.6 (5,044 CPU-s), 1,337 | `convert`: 22 stops, 161.5 (11,063 CPU-s), 1,480; `ramp`: 26 stops, 153.5 (10,515 CPU-s), 1,337 |
+| ss_cold | `ramp`: 22 stops, 75.7 (5,185 CPU-s), 1,373 | `ramp`: 24 stops, 75.6 (5,181 CPU-s), 1,338 | `ramp`: 24 stops, 156.8 (10,740 CPU-s), 1,338 |
+| ss_hot | `ramp`: 4 stops, 65.6 (4,497 CPU-s), 1,274 | `ramp`: 1 stop, 63.8 (4,372 CPU-s), 1,206 | `ramp`: 1 stop, 129.5 (8,871 CPU-s), 1,206 |
+| ff_hot | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 | `ramp`: 8 stops, 67.6 (4,633 CPU-s), 1,294 | `ramp`: 8 stops, 137.6 (9,425 CPU-s), 1,294 |
 
 Before is the whole sign-off on commit ac4a48b and after the whole CI on a clean clone of commit b3ece65, both with
 all eight cores busy, counting every segment that was tried. Between them the flash got its output buffers and
@@ -321,7 +338,7 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `ota_ac` | 21 to 32 s | 4, and 4 more for the planted fault |
 | `settle` (six cycles with the real flash, slot 3 stretched to 1 us) | 645 s at tt, about 11 CPU-minutes at each corner | 4 (and 11 runs in `make settle-mismatch`, outside the sign-off) |
 | `noise` | 2 to 4 s | 4 |
-| `offset` | 337 to 438 CPU-s a sample (a search and nine held points, with a retry of each point that stops) | 10 samples at 3 corners, about 190 CPU-minutes |
+| `offset` | 528 to 892 CPU-s a sample in the whole CI on commit 9bd8214, on the machine at about half speed (a search of three or four codes and eight held points, with a retry of each point that stops); 337 to 438 with the earlier search of about nine codes, at full speed | 10 samples at 3 corners |
 | `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-16) | 620 to 698 CPU-s at tt, ss_cold and ff_hot with six runs side by side | 4 |
 | `stop_repro` | 190 CPU-s at tt | none, design bench |
 | `phasegen` | 107 to 128 s | none, design bench |
@@ -329,6 +346,13 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 
 The settle bench with the real flash adds about 44 CPU-minutes to a sign-off (four corners at about 11 each) against
 under 2 before.
+
+A whole `bash .ci/run` on a clean clone with an empty HOME, on commit 9bd8214, took 187 minutes 34 s on 8 cores,
+against the 100 minutes that a whole run may take here (`signoff/pending`, macro_run_time), and ended `SIGNOFF
+OPEN` for both configurations, every open row standing in `signoff/pending` (schematic). Its five 128-cycle runs
+had the same stops and points a cycle as on commit b3ece65 (the table's last column against its After column), at
+129.5 to 161.5 CPU-s a microsecond against 63.8 to 78.2, so the machine ran the same work at about half the speed.
+At this speed a whole CI does not end within CI's 120 minutes. Its total user time was not recorded.
 
 A whole `bash .ci/run` on a clean clone with an empty HOME, on commit 22fd631, took 92 minutes 32 s on 8 cores and
 688 CPU-minutes of user time, with one layout run of one core beside it, and ended `SIGNOFF OPEN` for both
