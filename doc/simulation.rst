@@ -106,8 +106,11 @@ A long run costs more CPU time when every core is busy. In a whole sign-off on c
 20 minutes to raise the time-outs, eight ngspice runs shared the eight cores, and the 128-cycle runs went at 65 to
 79 CPU-s a microsecond over their first 11 to 17 us (ramp at tt 77, ss_cold 79, ss_hot 66, ff_hot 77, convert at
 tt 75, each counting its stopped segments), where a run alone had taken 61 to 66. At 79 CPU-s a microsecond a
-128-cycle run takes about 90 minutes, so the ramp and convert benches have 115-minute time-outs. The start-up
-runs took over 20 minutes each in the same sign-off.
+128-cycle run takes about 90 minutes. The start-up runs took over 20 minutes each in the same sign-off. Later, two
+4-cycle converts at tt, started side by side beside four offset runs, took 98.9 and 112.2 CPU-s a microsecond on
+the same machine, where such runs had taken 48.7 to 59.2 (README, CPU time). In a whole CI on commit 221b528,
+stopped after 43 minutes, the 128-cycle runs went at 125 to 156 CPU-s a microsecond over their first 12.6 to 16.6 us,
+143 to 178 minutes for a whole 68.5 us run, so the ramp and convert benches have 200-minute time-outs and ``startup`` 45.
 
 Where a long run's time goes
 ----------------------------
@@ -219,6 +222,37 @@ No change above saves 5 % of a run with the readings unchanged. Counted from the
 costs about 22 CPU-s (the stopped point, the repeated time and the restart), which is about 9 % of a 128-cycle run
 with 20 stops. A restart allowed with CLKD high would save about 3 % of such a run. That is an estimate and has
 not been run, and it needs the logic to ignore the CLKD edge that it sees as a restart begins.
+
+Taking parts of the flash out hardly changes the number of time points or Newton iterations, so the flash costs
+through the devices that each iteration evaluates, not through extra points. Copies of the first segment of a
+4-cycle convert at tt (schematic, on commit 36d9323, 3.25 us from the supply ramp, six runs side by side) were run
+with parts of the flash taken out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flash in the copy
+     - Time points
+     - Newton iterations
+     - Points a cycle from 2.25 to 3.25 us
+   * - none (500 fF on VO)
+     - 6,451
+     - 25,850
+     - 860
+   * - units without preamplifiers (latch inputs on VO and the taps through 1 Ohm)
+     - 6,693
+     - 26,765
+     - 892
+   * - preamplifiers alone (5 fF on each output)
+     - 6,577
+     - 25,933
+     - 874
+
+The whole flash, the flash with its strobe held off, and units without their VDDD side stopped with 'timestep
+too small' at 0.978, 1.641 and 1.641 us, so they give no figure for the whole window. In every copy the points
+come at the clock's edges: about 210 within 45 ns after each of the three rising CLK edges of a cycle (about 50
+of them in the 2 ns of the edge itself) and 45 to 75 after each falling edge, against 4 to 6 in each quiet 20 ns.
+The CPU time of these copies is not compared, because they shared the machine unevenly.
 
 Tolerances of the macro decks
 -----------------------------
@@ -344,10 +378,11 @@ the looser the tolerances.
 Offset and start-up runs
 ------------------------
 
-The offset search runs about 16 short transients (0.65 us each) of the integrator and the phase generator per
-mismatch sample, all in one ngspice session. These are too short for restarts, so a transient that stops is run
-again at the same point with a tighter setting. The settings were measured on one stopped point (ff_hot, sample 1,
-code 32, 3.3 V and 27 C), where an ordinary point takes about 2,050 time points and 15.6 s:
+The offset search runs 11 or 12 short transients (0.65 us each) of the integrator and the phase generator per
+mismatch sample (three or four codes in the search in the 30 samples of the whole CI on commit 9bd8214, and eight
+held points), all in one ngspice session. These are too short for restarts, so a transient that stops is run again
+at the same point with a tighter setting. The settings were measured on one stopped point (ff_hot, sample 1, code
+32, 3.3 V and 27 C), where an ordinary point takes about 2,050 time points and 15.6 s:
 
 .. list-table::
    :header-rows: 1

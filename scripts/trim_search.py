@@ -42,9 +42,13 @@ class Stop(TrimError):
 
 
 def search(offset, polarity=POLARITY):
-    """Bisect the code for the least |offset(code)|, then take the better of the two codes around zero.
+    """Find the code of least |offset(code)| with few runs, since each one is a transient of the clocked core.
 
-    offset(code) gives the input offset in mV at the search conditions. Returns (code, {code: mV}, note).
+    offset(code) gives the input offset in mV at the search conditions. The mid code comes first (it is also the
+    untrimmed figure), then the end of the half that its sign points to. Within that bracket, the next code is the
+    one that the straight line through the bracket's ends predicts; where that leaves more than half the bracket,
+    the step after it halves the bracket instead, so a bent curve costs at most about twice a bisection. The better
+    of the two codes around the zero is taken. Returns (code, {code: mV}, note).
     """
     seen = {}
 
@@ -53,7 +57,11 @@ def search(offset, polarity=POLARITY):
             seen[code] = offset(code)
         return seen[code]
 
-    low, high = 0, CODES - 1
+    # The zero lies above the mid code where the mid code's offset has the sign of a code too low
+    if at(ZERO_CODE) * polarity < 0:
+        low, high = ZERO_CODE, CODES - 1
+    else:
+        low, high = 0, ZERO_CODE
     if (at(high) - at(low)) * polarity <= 0:
         raise TrimError(f"reversed polarity: {at(low):.3f} mV at code {low} and {at(high):.3f} mV at code {high}")
     if at(low) * polarity > 0:
@@ -61,15 +69,29 @@ def search(offset, polarity=POLARITY):
     if at(high) * polarity < 0:
         return high, seen, "the offset lies beyond the trim range at the highest code"
 
-    # Bisect on the sign
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) * polarity < 0:
-            low = middle
+    def split(code):
+        nonlocal low, high
+        if at(code) * polarity < 0:
+            low = code
         else:
-            high = middle
+            high = code
 
-    # Compare both neighbours of the zero, since bisection alone can end on the worse one
+    halve = False
+    while high - low > 1:
+        width = high - low
+        if halve:
+            code = (low + high) // 2
+        else:
+            # The straight line through the bracket's ends, rounded to a code inside it
+            zero = low + width * at(low) / (at(low) - at(high))
+            code = min(max(round(zero), low + 1), high - 1)
+        split(code)
+        # After a predicted code, its neighbour towards the zero usually closes the bracket
+        if not halve and high - low > 1:
+            split(code + 1 if code == low else code - 1)
+        halve = not halve and high - low > width / 2
+
+    # Compare both neighbours of the zero
     best = min((low, high), key=lambda code: abs(seen[code]))
     return best, seen, ""
 
@@ -232,10 +254,13 @@ def run(arguments):
         if note:
             print(f"note: {note}")
         untrimmed = seen[ZERO_CODE] if ZERO_CODE in seen else session.offset(ZERO_CODE, SEARCH_VDD, SEARCH_TEMP)
+        print(f"{len(seen)} codes run in the search", flush=True)
 
         # Hold the code over supply and temperature
         print(f"holding code {code}", flush=True)
-        held = {(vdd, temp): session.offset(code, vdd, temp) for vdd in HOLD_VDD for temp in HOLD_TEMP}
+        # The search's own run of the code is the held point at its conditions: same session, same deck
+        held = {(vdd, temp): seen[code] if (vdd, temp) == (SEARCH_VDD, SEARCH_TEMP) else session.offset(code, vdd, temp)
+                for vdd in HOLD_VDD for temp in HOLD_TEMP}
     finally:
         session.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -246,7 +271,9 @@ def run(arguments):
     print(f"{len(session.retries)} points retried, {session.points} time points, "
           f"{session.seconds:.0f} s in transient analysis, {usage.ru_utime + usage.ru_stime:.0f} CPU-s in ngspice")
     (worst_vdd, worst_temp), worst = worst_point(held)
-    step = (seen[CODES - 1] - seen[0]) / (CODES - 1)
+    # The mean trim step over the widest span of codes that the search ran (the mid code and one end)
+    first, last = min(seen), max(seen)
+    step = (seen[last] - seen[first]) / (last - first)
     print(f"code = {code}")
     print(f"search_mv = {seen[code]:.6g}")
     print(f"step_mv = {step:.6g}")

@@ -1,5 +1,7 @@
 """Trim search"""
 
+import math
+
 import pytest
 
 import trim_search
@@ -14,7 +16,61 @@ def curve(zero, step=0.45, offset=0.0):
 def test_finds_known_code():
     code, seen, note = search(curve(40.2))
     assert code == 40 and not note
-    assert len(seen) <= 9
+    # the mid code, the end that its sign points to, the predicted code and its neighbour
+    assert sorted(seen) == [32, 40, 41, 63]
+
+
+def test_straight_curves_take_at_most_five_runs():
+    for zero in (0.3, 5.4, 17.7, 31.6, 32.4, 47.9, 62.4):
+        code, seen, _ = search(curve(zero))
+        assert code == round(zero) and len(seen) <= 5
+
+
+def test_straight_curves_mostly_take_four_runs():
+    fours = [zero for zero in (5.4, 10.2, 17.7, 24.6, 40.2, 47.9, 55.3) if len(search(curve(zero))[1]) == 4]
+    assert len(fours) >= 5, fours
+
+
+def test_zero_below_the_mid_code_runs_the_lowest_code_alone():
+    _, seen, _ = search(curve(17.7))
+    assert 0 in seen and 63 not in seen
+
+
+def test_bent_curve_still_gives_the_best_code():
+    # A step of three codes at the major carry and a ripple, as a trim DAC's mismatch could give
+    def bent(zero):
+        return lambda code: (code - zero) * 0.45 + (1.2 if code >= 32 else 0.0) + 0.1 * math.sin(code)
+
+    for zero in (10.3, 29.0, 31.0, 33.0, 36.5, 55.1):
+        offset = bent(zero)
+        code, seen, _ = search(offset)
+        assert code == min(range(64), key=lambda value: abs(offset(value)))
+        assert len(seen) <= 9
+
+
+def test_held_point_at_the_search_conditions_is_not_run_again(monkeypatch, tmp_path, capsys):
+    runs = []
+
+    class Straight:
+        def __init__(self, *arguments):
+            self.points, self.seconds, self.retries = 0, 0.0, []
+
+        def offset(self, code, vdd, temp):
+            runs.append((code, vdd, temp))
+            return (code - 40.2) * 0.45 + (vdd - 3.3) + (temp - 27.0) * 0.001
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(trim_search, "Session", Straight)
+    monkeypatch.setattr(trim_search, "write_deck", lambda *arguments: "offset.sp")
+    for name, value in (("DIR", tmp_path), ("HEADER", "header.sp"), ("NETLIST", "netlist.sp")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    trim_search.run([])
+    printed = capsys.readouterr().out
+    assert runs.count((40, 3.3, 27.0)) == 1
+    assert len(runs) == 4 + 8
+    assert "code = 40" in printed and "trimmed_mv = 0.457" in printed
 
 
 def test_finds_known_code_with_negative_polarity():
