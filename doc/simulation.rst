@@ -110,7 +110,8 @@ tt 75, each counting its stopped segments), where a run alone had taken 61 to 66
 4-cycle converts at tt, started side by side beside four offset runs, took 98.9 and 112.2 CPU-s a microsecond on
 the same machine, where such runs had taken 48.7 to 59.2 (README, CPU time). In a whole CI on commit 221b528,
 stopped after 43 minutes, the 128-cycle runs went at 125 to 156 CPU-s a microsecond over their first 12.6 to 16.6 us,
-143 to 178 minutes for a whole 68.5 us run, so the ramp and convert benches have 200-minute time-outs and ``startup`` 45.
+143 to 178 minutes for a whole 68.5 us run. The ramp and convert benches have 110-minute time-outs, so that a run
+that cannot end inside CI's 120 minutes fails with its own report, and ``startup`` has 45.
 
 Where a long run's time goes
 ----------------------------
@@ -375,6 +376,76 @@ than the restarts cost, which is about 5 % of a run.
 Loosening a tolerance past the deck's own is never taken, even where it is faster, because the stops come sooner
 the looser the tolerances.
 
+Later, 8-cycle converts at tt (``make convert CYCLES=8``, 8.5 us each, four runs side by side on one core each,
+schematic) were run on copies of the convert deck with one change each. The deck itself ran twice in this set, at
+80.2 and 73.5 CPU-s a microsecond with the same 1,332 points a cycle and 2 stops, so the machine's speed moved by
+9 % within the hour and only points and stops compare.
+
+.. list-table:: 8-cycle converts at tt
+   :header-rows: 1
+
+   * - Change
+     - Stops
+     - CPU-s a microsecond
+     - Time points a cycle
+     - err_lsb
+     - Outcome
+   * - none
+     - 2
+     - 80.2 and 73.5
+     - 1,332
+     - 0.807
+     - the reference
+   * - reltol 5e-3
+     - 2
+     - 79.2
+     - 1,269
+     - 0.807
+     - not taken, 5 % fewer points
+   * - trtol 2 (``set xtrtol=2``)
+     - 6 stopped segments in the first 2.6 us
+     - not read
+     - not read
+     -
+     - ended by hand
+   * - trtol 3
+     - 6 stopped segments in the first 3.9 us
+     - not read
+     - not read
+     -
+     - ended by hand
+   * - trtol 7, at reltol 2e-3 and at 5e-3
+     - 26 stopped segments in the first 7.8 us, and 26 in the whole 8.5 us
+     - not read
+     - not read
+     -
+     - ended by hand
+   * - longest step 10 ns (``tran 10n``)
+     - 1
+     - 67.1
+     - 1,180
+     - 0.807
+     - not taken, see below
+   * - CLK edges of 1 ns
+     - 4
+     - 75.0
+     - 1,275
+     - 0.580
+     - not taken, see below
+   * - CLK edges of 0.5 ns
+     - 3
+     - 66.1
+     - 1,203
+     - 0.579
+     - not taken, see below
+
+The runs with the 10 ns step and the 2 ns edges had the same y, supply current and flash readings as the deck, and
+VO at each strobe 0.75 mV lower in every cycle, which came from their different stops in the first microsecond.
+Their points a cycle include the restarted spans, which differ between the runs, and the fixed window above counted
+2.6 % more Newton iterations with a 20 ns step for 3 % fewer points, so the longest step stays 5 ns. Faster CLK edges
+take fewer points at each edge, but the block benches drive the phase generator with 2 ns edges, and the slower edge
+is the harder case for its flip-flops, so the macro benches keep them.
+
 Offset and start-up runs
 ------------------------
 
@@ -422,6 +493,11 @@ The search retries at chgtol 1e-15, then with the 1 ns first step, then at chgto
 step comes second because one point (tt, sample 4, code 31) stopped at its first steps at every tolerance and ran
 only with the shorter first step. The ten samples at ff_hot needed 14 retries, all cured by chgtol 1e-15
 (``signoff sim signoff/trident.toml offset --corner ff_hot --samples 10``).
+
+The offset run at reltol 1e-3 (``scripts/trim_search.py --options reltol=1e-3``, tt, samples 1 and 2) stopped at
+16 of its 24 points, where the deck's own reltol stopped at 2. It found the same codes (35 and 43), but held points
+moved by up to 0.50 mV (code 35 at 3.0 V and 27 C: 0.654 against 0.153 mV), so the offset keeps the configuration's
+reltol. With it, sample 1 took 24,854 time points and 314 CPU-s for its twelve transients.
 
 The start-up deck runs 8 us of the whole macro from a supply ramp with every node at 0 V, where no quiet instant
 exists to restart from. It runs at chgtol 1e-15, which ran every corner through at 1.5 to 1.9 times the CPU time of
