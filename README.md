@@ -306,12 +306,12 @@ rail (design failures, "Flash outputs and thin-oxide stress").
 A 128-cycle run is 137 clocked cycles (68.5 us) with its start, in segments at reltol 2e-3 with KLU and trtol 1
 (schematic). Each run prints its own stops, CPU-s a microsecond and time points a cycle when it ends:
 
-| Corner | Before: stops, CPU-s a microsecond, time points a cycle | After: stops, CPU-s a microsecond, time points a cycle | Commit 9bd8214, machine at about half speed |
+| Corner | Before: stops, CPU-s a microsecond, time points a cycle | After: stops, CPU-s a microsecond, time points a cycle | Whole CI on commit 6de4445 |
 |---|---|---|---|
-| tt | `convert`: 20 stops, 73.4 (5,024 CPU-s), 1,369; `ramp`: 18 stops, 76.2 (5,218 CPU-s), not printed | `convert`: 22 stops, 78.2 (5,355 CPU-s), 1,480; `ramp`: 26 stops, 73.6 (5,044 CPU-s), 1,337 | `convert`: 22 stops, 161.5 (11,063 CPU-s), 1,480; `ramp`: 26 stops, 153.5 (10,515 CPU-s), 1,337 |
-| ss_cold | `ramp`: 22 stops, 75.7 (5,185 CPU-s), 1,373 | `ramp`: 24 stops, 75.6 (5,181 CPU-s), 1,338 | `ramp`: 24 stops, 156.8 (10,740 CPU-s), 1,338 |
-| ss_hot | `ramp`: 4 stops, 65.6 (4,497 CPU-s), 1,274 | `ramp`: 1 stop, 63.8 (4,372 CPU-s), 1,206 | `ramp`: 1 stop, 129.5 (8,871 CPU-s), 1,206 |
-| ff_hot | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 | `ramp`: 8 stops, 67.6 (4,633 CPU-s), 1,294 | `ramp`: 8 stops, 137.6 (9,425 CPU-s), 1,294 |
+| tt | `convert`: 20 stops, 73.4 (5,024 CPU-s), 1,369; `ramp`: 18 stops, 76.2 (5,218 CPU-s), not printed | `convert`: 22 stops, 78.2 (5,355 CPU-s), 1,480; `ramp`: 26 stops, 73.6 (5,044 CPU-s), 1,337 | `convert`: 22 stops, 84.9 (5,814 CPU-s), 1,480; `ramp`: 26 stops, 79.2 (5,426 CPU-s), 1,337 |
+| ss_cold | `ramp`: 22 stops, 75.7 (5,185 CPU-s), 1,373 | `ramp`: 24 stops, 75.6 (5,181 CPU-s), 1,338 | `ramp`: 24 stops, 81.6 (5,591 CPU-s), 1,338 |
+| ss_hot | `ramp`: 4 stops, 65.6 (4,497 CPU-s), 1,274 | `ramp`: 1 stop, 63.8 (4,372 CPU-s), 1,206 | `ramp`: 1 stop, 68.9 (4,719 CPU-s), 1,206 |
+| ff_hot | `ramp`: 15 stops, 73.9 (5,063 CPU-s), 1,395 | `ramp`: 8 stops, 67.6 (4,633 CPU-s), 1,294 | `ramp`: 8 stops, 72.9 (4,995 CPU-s), 1,294 |
 
 Before is the whole sign-off on commit ac4a48b and after the whole CI on a clean clone of commit b3ece65, both with
 all eight cores busy, counting every segment that was tried. Between them the flash got its output buffers and
@@ -338,7 +338,7 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `ota_ac` | 21 to 32 s | 4, and 4 more for the planted fault |
 | `settle` (six cycles with the real flash, slot 3 stretched to 1 us) | 645 s at tt, about 11 CPU-minutes at each corner | 4 (and 11 runs in `make settle-mismatch`, outside the sign-off) |
 | `noise` | 2 to 4 s | 4 |
-| `offset` | 528 to 892 CPU-s a sample in the whole CI on commit 9bd8214, on the machine at about half speed (a search of three or four codes and eight held points, with a retry of each point that stops); 337 to 438 with the earlier search of about nine codes, at full speed | 10 samples at 3 corners |
+| `offset` | 262 to 410 CPU-s a sample in the whole CI on commit 6de4445 (a search of three or four codes and eight held points, with 0 to 3 retries of points that stopped), and 528 to 892 in the whole CI on commit 9bd8214 on the machine at about half speed; 337 to 438 with the earlier search of about nine codes | 10 samples at 3 corners |
 | `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-16) | 620 to 698 CPU-s at tt, ss_cold and ff_hot with six runs side by side | 4 |
 | `stop_repro` | 190 CPU-s at tt | none, design bench |
 | `phasegen` | 107 to 128 s | none, design bench |
@@ -347,12 +347,21 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 The settle bench with the real flash adds about 44 CPU-minutes to a sign-off (four corners at about 11 each) against
 under 2 before.
 
+A whole `bash .ci/run` on a clean clone with an empty HOME, on commit 6de4445, took 98 minutes 33 s on 8 cores and
+ended `SIGNOFF OPEN` for both configurations, every open row standing in `signoff/pending`, with 99 tests passed
+(schematic). Its figures equal those of commit b3ece65 (ramp 0.958 LSB at ss_cold, sine 0.950 LSB, 0.607 mA), and
+its 128-cycle runs had the same stops and points a cycle. The convert at tt, at 97 minutes, came nearest to the
+110-minute limit of the ramp and convert benches. Its total user time was not recorded. In the hour before it, the
+phase generator bench took 158 s at tt alone and 131 to 145 s as eight runs side by side, against 107 to 128 s in
+the table above, so the machine's speed changes from hour to hour.
+
 A whole `bash .ci/run` on a clean clone with an empty HOME, on commit 9bd8214, took 187 minutes 34 s on 8 cores,
 against the 100 minutes that a whole run may take here (`signoff/pending`, macro_run_time), and ended `SIGNOFF
 OPEN` for both configurations, every open row standing in `signoff/pending` (schematic). Its five 128-cycle runs
-had the same stops and points a cycle as on commit b3ece65 (the table's last column against its After column), at
-129.5 to 161.5 CPU-s a microsecond against 63.8 to 78.2, so the machine ran the same work at about half the speed.
-At this speed a whole CI does not end within CI's 120 minutes. Its total user time was not recorded.
+had the same stops and points a cycle as on commit b3ece65, at 129.5 to 161.5 CPU-s a microsecond (8,871 to 11,063
+CPU-s) against 63.8 to 78.2, so the machine ran the same work at about half the speed. On a machine at that speed a
+whole CI does not end within CI's 120 minutes, and the ramp and convert benches now fail at their 110-minute limit.
+Its total user time was not recorded.
 
 A whole `bash .ci/run` on a clean clone with an empty HOME, on commit 22fd631, took 92 minutes 32 s on 8 cores and
 688 CPU-minutes of user time, with one layout run of one core beside it, and ended `SIGNOFF OPEN` for both
