@@ -160,9 +160,9 @@ Flash cost per cycle
 
    A fifth change dropped each unit's VDDD latch, its set and reset devices and its MIM, so that the buffer at VDDD
    reads the VDDA latch, which then held its decision until the second half of slot 2 (18 devices a unit). In two
-   4-cycle converts at tt started side by side, beside four offset runs, it took 643 CPU-s against 730 for the flash
+   4-cycle converts at tt (schematic) started side by side, beside four offset runs, it took 643 CPU-s against 730 for the flash
    above (98.9 against 112.2 CPU-s a microsecond, 1,165 against 1,294 points a cycle, 3 stops against 1), with the
-   same readings. In the whole CI on that change, the ramp at ss_cold stopped at 0.216 us and no restart instant or
+   same readings. In a whole CI of that change on 24 December 2026, on a commit that did not land, the ramp at ss_cold stopped at 0.216 us and no restart instant or
    tolerance carried it on, and ``startup`` at tt stopped at 7.14 us at node vcm. It was not taken.
 
 Integrator and benches

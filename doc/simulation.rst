@@ -108,8 +108,8 @@ A long run costs more CPU time when every core is busy. In a whole sign-off on c
 tt 75, each counting its stopped segments), where a run alone had taken 61 to 66. At 79 CPU-s a microsecond a
 128-cycle run takes about 90 minutes. The start-up runs took over 20 minutes each in the same sign-off. Later, two
 4-cycle converts at tt, started side by side beside four offset runs, took 98.9 and 112.2 CPU-s a microsecond on
-the same machine, where such runs had taken 48.7 to 59.2 (README, CPU time). In a whole CI on commit 221b528,
-stopped after 43 minutes, the 128-cycle runs went at 125 to 156 CPU-s a microsecond over their first 12.6 to 16.6 us,
+the same machine, where such runs had taken 48.7 to 59.2 (README, CPU time). In a whole CI on 24 December 2026 of a commit
+that did not land (the circuits of commit 6de4445), stopped after 43 minutes, the 128-cycle runs went at 125 to 156 CPU-s a microsecond over their first 12.6 to 16.6 us,
 143 to 178 minutes for a whole 68.5 us run. The ramp and convert benches have 110-minute time-outs, so that a run
 that cannot end inside CI's 120 minutes fails with its own report, and ``startup`` has 45.
 
@@ -226,7 +226,7 @@ not been run, and it needs the logic to ignore the CLKD edge that it sees as a r
 
 Taking parts of the flash out hardly changes the number of time points or Newton iterations, so the flash costs
 through the devices that each iteration evaluates, not through extra points. Copies of the first segment of a
-4-cycle convert at tt (schematic, on commit 36d9323, 3.25 us from the supply ramp, six runs side by side) were run
+4-cycle convert at tt (schematic, the circuits of commit 6de4445, 3.25 us from the supply ramp, six runs side by side) were run
 with parts of the flash taken out:
 
 .. list-table::
@@ -450,7 +450,7 @@ Offset and start-up runs
 ------------------------
 
 The offset search runs 11 or 12 short transients (0.65 us each) of the integrator and the phase generator per
-mismatch sample (three or four codes in the search in the 30 samples of the whole CI on commit 9bd8214, and eight
+mismatch sample (three or four codes in the search in the 30 samples of the whole CIs on commit 6de4445 and on 24 December 2026, and eight
 held points), all in one ngspice session. These are too short for restarts, so a transient that stops is run again
 at the same point with a tighter setting. The settings were measured on one stopped point (ff_hot, sample 1, code
 32, 3.3 V and 27 C), where an ordinary point takes about 2,050 time points and 15.6 s:
@@ -494,7 +494,7 @@ step comes second because one point (tt, sample 4, code 31) stopped at its first
 only with the shorter first step. The ten samples at ff_hot needed 14 retries, all cured by chgtol 1e-15
 (``signoff sim signoff/trident.toml offset --corner ff_hot --samples 10``).
 
-The offset run at reltol 1e-3 (``scripts/trim_search.py --options reltol=1e-3``, tt, samples 1 and 2) stopped at
+The offset run at reltol 1e-3 (``scripts/trim_search.py --options reltol=1e-3``, tt, samples 1 and 2, schematic) stopped at
 16 of its 24 points, where the deck's own reltol stopped at 2. It found the same codes (35 and 43), but held points
 moved by up to 0.50 mV (code 35 at 3.0 V and 27 C: 0.654 against 0.153 mV), so the offset keeps the configuration's
 reltol. With it, sample 1 took 24,854 time points and 314 CPU-s for its twelve transients.

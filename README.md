@@ -338,7 +338,7 @@ Other benches, one run each (CPU-s of `signoff sim` at one corner, schematic):
 | `ota_ac` | 21 to 32 s | 4, and 4 more for the planted fault |
 | `settle` (six cycles with the real flash, slot 3 stretched to 1 us) | 645 s at tt, about 11 CPU-minutes at each corner | 4 (and 11 runs in `make settle-mismatch`, outside the sign-off) |
 | `noise` | 2 to 4 s | 4 |
-| `offset` | 262 to 410 CPU-s a sample in the whole CI on commit 6de4445 (a search of three or four codes and eight held points, with 0 to 3 retries of points that stopped), and 528 to 892 in the whole CI on commit 9bd8214 on the machine at about half speed; 337 to 438 with the earlier search of about nine codes | 10 samples at 3 corners |
+| `offset` | 262 to 410 CPU-s a sample in the whole CI on commit 6de4445 (a search of three or four codes and eight held points, with 0 to 3 retries of points that stopped), and 528 to 892 in the whole CI of 24 December 2026 on the machine at about half speed; 337 to 438 with the earlier search of about nine codes | 10 samples at 3 corners |
 | `startup` (8 us of the macro, reltol 1e-3, KLU, chgtol 1e-16) | 620 to 698 CPU-s at tt, ss_cold and ff_hot with six runs side by side | 4 |
 | `stop_repro` | 190 CPU-s at tt | none, design bench |
 | `phasegen` | 107 to 128 s | none, design bench |
@@ -355,7 +355,8 @@ its 128-cycle runs had the same stops and points a cycle. The convert at tt, at 
 phase generator bench took 158 s at tt alone and 131 to 145 s as eight runs side by side, against 107 to 128 s in
 the table above, so the machine's speed changes from hour to hour.
 
-A whole `bash .ci/run` on a clean clone with an empty HOME, on commit 9bd8214, took 187 minutes 34 s on 8 cores,
+A whole `bash .ci/run` on a clean clone with an empty HOME on 24 December 2026, on a commit that did not land (the
+circuits, benches and trim search of commit 6de4445 with 200-minute limits), took 187 minutes 34 s on 8 cores,
 against the 100 minutes that a whole run may take here (`signoff/pending`, macro_run_time), and ended `SIGNOFF
 OPEN` for both configurations, every open row standing in `signoff/pending` (schematic). Its five 128-cycle runs
 had the same stops and points a cycle as on commit b3ece65, at 129.5 to 161.5 CPU-s a microsecond (8,871 to 11,063
